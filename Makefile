@@ -1,0 +1,40 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GENERATED := cells/nikgam_string.spice cells/nikgam_switch.spice
+
+.PHONY: all views netlists test levels check clean
+
+all: views levels
+
+# generated netlists, rebuilt beside the committed copies
+views: build/cells/nikgam_string.spice build/cells/nikgam_switch.spice
+
+build/cells/nikgam_string.spice: scripts/gen_string.py
+	@mkdir -p build/cells
+	$(PYTHON) scripts/gen_string.py $@
+
+build/cells/nikgam_switch.spice: scripts/gen_switch.py
+	@mkdir -p build/cells
+	$(PYTHON) scripts/gen_switch.py $@
+
+netlists:
+	$(PYTHON) scripts/gen_string.py cells/nikgam_string.spice
+	$(PYTHON) scripts/gen_switch.py cells/nikgam_switch.spice
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+levels: views
+	signoff sim signoff/nikgam.toml levels --corner tt
+	@echo "code  error/mV"
+	@cat build/signoff/nikgam.sim.levels/spec/levels/tt/levels_error.txt
+
+check: views test
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,57 @@
+"""rise_us and fall_us: from the code edge until OUT stays within 2 mV of its final level."""
+
+import os
+
+import numpy as np
+
+from gamma import decode, holds
+from spicedata import DataError, column, emit, main, read_table
+
+BAND = 2e-3
+GUARD = 1e-6
+
+
+def settling_time(time, out, edge, end):
+    """Seconds from edge until out last leaves the band around its value at end."""
+    window = (time >= edge) & (time <= end)
+    span_time, span_out = time[window], out[window]
+    if len(span_time) < 2:
+        raise DataError("no samples after the edge")
+    final = span_out[-1]
+    outside = np.flatnonzero(np.abs(span_out - final) > BAND)
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(span_time):
+        raise DataError("out never settles before the next edge")
+    before, after = span_out[last] - final, span_out[last + 1] - final
+    limit = BAND if before > 0 else -BAND
+    fraction = (before - limit) / (before - after)
+    return span_time[last] + fraction * (span_time[last + 1] - span_time[last]) - edge
+
+
+def step_times(table):
+    time = column(table, "time")
+    out = column(table, "v(out)")
+    code = decode([column(table, f"v(d{bit})") for bit in range(6)],
+                  0.5 * np.max(column(table, "v(vddl)")))
+    spans = holds(time, code, GUARD)
+    found = {}
+    for previous, current in zip(spans, spans[1:]):
+        step = (previous[0], current[0])
+        if step in ((0, 63), (63, 0)):
+            found[step] = settling_time(time, out, previous[2], current[2])
+    for step in ((0, 63), (63, 0)):
+        if step not in found:
+            raise DataError(f"no step from code {step[0]} to {step[1]}")
+    return found[(0, 63)], found[(63, 0)]
+
+
+def measure(directory):
+    rise, fall = step_times(read_table(os.path.join(directory, "settle.txt")))
+    emit("rise_us", rise * 1e6)
+    emit("fall_us", fall * 1e6)
+
+
+if __name__ == "__main__":
+    main(measure)

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The channel plan was reviewed before design work by reading the requirement, the plan and the
+locked limits, and by working concrete cases through it with hand arithmetic from the PDK's model
+parameters. No simulation was run for the review itself. The cases below held for the plan, and
+each fix is carried by the design. Every case names the row, bench or run that covers it.
+
+Kit figures behind the cases: res_high_po reads 1.116 of typical at ss_cold and 0.880 at ff_hot,
+cap_mim_m3_1 gives 2.23, 2.0 and 1.78 fF/um2 at high, nominal and low, a beta-multiplier current
+moves to 0.65 of typical at ss_cold and 1.58 at ff_hot, and the Vth mismatch is 8.2 mV um
+(nfet_g5v0d10v5) and 12 mV um (pfet_g5v0d10v5).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - With gm1 doubling where both input pairs conduct, the 1.6:1 corner spread of gm1/Cc leaves
+       no Cc that gives 55 degrees at ff_hot and 5 us settling at ss_cold.
+     - serious
+     - A tail current switch keeps gm1 and the slew current flat over 0.3 to 2.7 V. Cc is set by
+       the phase margin at ff_hot and the bandwidth is budgeted at ss_cold.
+     - rows phase_margin, phase_margin_handover, settle_rise, settle_fall
+   * - R2
+     - A 70 uA class-A sink set at tt drops to 46 uA at ss_cold and the 63 to 0 step needs 3.9
+       to 4.8 us before the code-path delay and ringing.
+     - serious
+     - Output sink of 55 uA or more at ss_cold with Cc near 6 pF, supply budget 167 uA at tt. A
+       class-AB output comes before more class-A current.
+     - rows settle_fall, supply_current
+   * - R3
+     - Offset sigma 1.7 mV plus 1 mV systematic fails mean + 3 sigma of 30 samples under 7 mV
+       for about one fixed seed set in five.
+     - serious
+     - Sigma of 1.4 mV or less (pfet input devices 150 um2 or more each, nfet 75 um2, small
+       share from the folding mirrors).
+     - row offset
+   * - R4
+     - With VDDL absent, level shifters can rest with both outputs high, select every row and
+       join VLOW to VHIGH through the column lines, about 0.1 mA per column.
+     - serious
+     - A VDDL-present detector in the VDDA domain holds every row and column select and test_en
+       off while VDDL is below about 1 V.
+     - row vddl_off (bench vddl_off at every corner)
+   * - R5
+     - The hardest crossings are not corners: shifters at VDDL 1.62 V against VDDA 3.6 V at ss
+       and -20 C, buffer headroom at ff, 85 C and VDDA 3.0 V, test mode with high resistors at
+       85 C.
+     - minor
+     - Each block's shortest bench runs once at the crossings before the corners count as closed.
+     - crossing runs, recorded in design_notes.rst
+   * - R6
+     - VHIGH at 2.7 V with VDDA at 0 forward-biases the tap-63 pfet junction or back-powers VDDA.
+     - minor
+     - The datasheet states the power-up order (VHIGH and VLOW after VDDA, off before it).
+     - a bench recording I(VHIGH) with VDDA at 0, not built yet
+   * - R7
+     - A half-scale test-mode step under-reports. TEST entering from 0 V onto code 46 sees the
+       largest tap resistance and needs about 70 us to reach 1 mV.
+     - minor
+     - The testmode bench starts TEST from 0 V onto code 46, then steps 0 to 46, 46 to 63 and 63
+       to 0.
+     - row test_pin
+   * - R8
+     - sel settles in about 1.1 us rather than 0.5 us at ss_cold with high resistors.
+     - minor
+     - The levels bench holds each code for 2 us.
+     - row levels
+   * - R9
+     - A change of d3 can select a distant tap for a few ns and kick OUT by about 0.1 V.
+     - minor
+     - No circuit change, because the glitch dies out well inside the settling time. The
+       datasheet mentions it.
+     - rows settle_rise, settle_fall
+   * - R10
+     - .noise gives an on nfet_g5v0d10v5 negative thermal noise, so the code-46 figure reads low.
+     - minor
+     - The noise bench replaces the on switches' noise by 4kT Ron from the operating point.
+     - stretch row noise
+   * - R11
+     - A 90 s levels run repeated 33 times dominates CI.
+     - minor
+     - The levels run is budgeted at 45 s and planted faults aim at rows that run at the three
+       corners only.
+     - CI wall time in the run log
+   * - R12
+     - A 3/4-unit segment cannot be built from series units and one parallel group.
+     - minor
+     - Segments use one or two parallel groups of two or four units.
+     - row tap_table, tests/test_gen_string.py
+
+No fault was found in the sequencer's reset, wrap-around, first-code load or hold time.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - An upward test scan passes an open tap switch at the low codes, because the floating sel
+       and TEST hold the lower neighbour, which lies within 1.5 to 3.5 mV of the law up to code 5.
+     - serious
+     - The sequencer scans in the order 0, 63, 1, 62 and so on to 31, 32, so that a floating node
+       holds a clearly wrong level. A test case with one low tap switch open must be caught.
+     - sequencer bench, not built yet
+   * - S2
+     - In strong inversion the two pairs at the tail handover give 1.41 times the gm of one pair,
+       so the phase margin can dip between the five input levels of the phase margin row.
+     - serious
+     - Cc is sized for 1.4 times gm1 at the handover, and a row of the project's own sweeps the
+       input in 50 mV steps at each corner.
+     - row phase_margin_handover
+   * - S3
+     - With the tester clock stopped, registered outputs of the sequencer would block code_in or
+       leave test_en high with 100 pF on sel.
+     - serious
+     - test_mode low selects code_in and forces test_en low combinationally, whatever the clock
+       and register states. The logic bench checks it with the clock stopped and before reset.
+     - sequencer bench, not built yet

@@ -1,0 +1,50 @@
+import numpy as np
+import pytest
+
+import post_settle
+from channel_waves import channel_columns, write
+from spicedata import DataError
+
+
+def exponential_steps(tau_rise, tau_fall, sequence=(0, 63, 0), hold=10e-6, step=5e-9):
+    time = np.arange(int(len(sequence) * hold / step)) * step
+    code = np.asarray(sequence)[np.minimum((time / hold).astype(int), len(sequence) - 1)]
+    out = np.full_like(time, 0.3)
+    for index in range(1, len(sequence)):
+        start = index * hold
+        after = time >= start
+        tau = tau_rise if sequence[index] > sequence[index - 1] else tau_fall
+        begin = 0.3 if sequence[index - 1] == 0 else 2.7
+        target = 0.3 if sequence[index] == 0 else 2.7
+        out[after] = target + (begin - target) * np.exp(-(time[after] - start) / tau)
+    return time, code, out
+
+
+def run(tmp_path, capsys, tau_rise, tau_fall):
+    time, code, out = exponential_steps(tau_rise, tau_fall)
+    write(tmp_path, "settle.txt", channel_columns(time, code, out))
+    post_settle.measure(str(tmp_path))
+    return dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+
+
+def test_exponential_known_answer(tmp_path, capsys):
+    figures = run(tmp_path, capsys, 0.5e-6, 0.25e-6)
+    assert float(figures["rise_us"]) == pytest.approx(0.5 * np.log(2.4 / 2e-3), rel=0.01)
+    assert float(figures["fall_us"]) == pytest.approx(0.25 * np.log(2.4 / 2e-3), rel=0.01)
+
+
+def test_edges_not_swapped(tmp_path, capsys):
+    figures = run(tmp_path, capsys, 0.25e-6, 0.5e-6)
+    assert float(figures["rise_us"]) < float(figures["fall_us"])
+
+
+def test_slow_step_reads_near_the_hold(tmp_path, capsys):
+    figures = run(tmp_path, capsys, 20e-6, 0.2e-6)
+    assert float(figures["rise_us"]) > 9
+
+
+def test_missing_step_fails(tmp_path):
+    time, code, out = exponential_steps(0.5e-6, 0.5e-6, sequence=(0, 62, 0))
+    write(tmp_path, "settle.txt", channel_columns(time, code, out))
+    with pytest.raises(DataError):
+        post_settle.measure(str(tmp_path))
