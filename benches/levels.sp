@@ -12,6 +12,7 @@ vd4 d4_drive 0 pulse(0 {vddl} {17*hold} {edge} {edge} {16*hold-edge} {32*hold})
 vd5 d5_drive 0 pulse(0 {vddl} {33*hold} {edge} {edge} {32*hold-edge} {64*hold})
 vtest test_en_drive 0 0
 
+.options klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -12,6 +12,7 @@ vd4 d4_drive 0 pwl(0 0 2u 0 {2u+edge} {vddl} 6u {vddl} {6u+edge} 0)
 vd5 d5_drive 0 pwl(0 0 2u 0 {2u+edge} {vddl})
 vtest test_en_drive 0 0
 
+.options klu
 .control
 set num_threads=1
 set wr_singlescale

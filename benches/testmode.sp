@@ -13,6 +13,7 @@ vd5 d5_drive 0 pwl(0 {vddl} {t1} {vddl} {t1+edge} 0 {t2} 0 {t2+edge} {vddl} {t4}
 vtest test_en_drive 0 pwl(0 0 5u 0 {5u+edge} {vddl})
 .ic v(test)=0
 
+.options klu
 .control
 set num_threads=1
 set wr_singlescale
