@@ -18,7 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vlow) v(vhigh) v(vddl) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-tran 20n 130u
+tran 100n 130u
 wrdata levels.txt v(out) v(vlow) v(vhigh) v(vddl) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .endc
 .end

@@ -1,0 +1,61 @@
+Design notes
+============
+
+Failures met while building the channel, with their cause and fix. Figures come from schematic
+runs of the named bench at the named corner.
+
+Bias
+----
+
+Latched start-up that never started
+   A zero-current latch (a pfet copy sensing the loop, an inverter and keeper driving the
+   injector) stayed in its off state with the loop dead at tt on a 1 us VDDA ramp. The sense node
+   coupled high during the ramp and leakage held it there, so a running and a dead loop looked
+   alike. The start-up was replaced by one triggered by the DC condition pg - nb.
+
+Diode start-up started late
+   A pfet from pg into nb with its gate on nb started only at 2.5 to 3.0 V and took up to 12 us
+   at ss_cold, because its path stacked three thresholds and seeded only nA. XM7 now charges
+   only the gate of the pull-down XM9 and carries no DC current.
+
+Late start at ff_hot
+   With XM8 at 0.42/2 um, leakage at 85 C lifted nb to 0.3 to 0.5 V while the loop was off, and
+   XM8 held sd low, so the start slipped to 2.2 V on the slow ramp and 3.5 V on the fast one.
+   XM8 was lengthened to 8 um and XM7 widened to 1/0.5 um.
+
+Supply sensitivity
+   The first cut with 4 um channels moved its output current by 3.2% over VDDA 3.0 to 3.6 V.
+   8 um channels bring it to 1.7 to 2.3%.
+
+Scratch runs disagreed with the sign-off runs
+   Scratch decks without the PDK's ngbehavior=hsa gave other start-up times. Scratch folders
+   now carry the same .spiceinit as the sign-off runs.
+
+Interface
+---------
+
+en pulsed high during the VDDA ramp
+   In a scratch copy of the vddl_off bench at tt, en rose to VDDA for about 1 us while VDDA
+   passed 1.0 to 1.4 V, because the long pull-up stack of the detector barely conducts there
+   and the sense node lagged the ramp. A 98 fF MIM capacitor from the sense node to VDDA holds
+   en at 0.23 V or less during the ramp.
+
+The vddl_off bench cannot show the hazard it guards
+   With the detector disabled and the latch resets removed in a scratch copy, the excess VHIGH
+   current still read about 1e-5 uA, because in a simulation without mismatch the latches power
+   up with both nodes high and both output inverters low, so no row is selected. The detector
+   stays in the design. A planted case for the row needs the shifter state forced at power-up.
+
+Channel benches
+---------------
+
+Levels run far over its CPU budget
+   The first levels run took about 3 minutes at tt with a 20 ns print step and the default
+   sparse solver. KLU and a 100 ns print step bring it to 35 s, and the largest error moved by
+   0.012 mV (3.318 to 3.330 mV).
+
+Gate cells defined twice
+   The switch array's gate cells were defined beside nikgam_switch, so every channel run read
+   them twice, once from the cell copy that signoff supplies and once from the deck's include,
+   and ngspice warned of each redefinition. They now sit inside the nikgam_switch subcircuit
+   and leave with it.
