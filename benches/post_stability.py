@@ -19,25 +19,30 @@ def loop_gain(voltage_run, current_run):
 
 
 def margin(frequency, gain):
-    """Unity-gain frequency and phase margin of a loop gain that starts above one."""
+    """Unity-gain frequency and phase margin of a loop gain that starts above one.
+
+    Where the magnitude falls through one more than once, the crossing with the smallest margin counts.
+    """
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise DataError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is not above one")
-    below = np.nonzero(magnitude < 1)[0]
-    if len(below) == 0:
+    falling = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if len(falling) == 0:
         raise DataError("loop gain never falls below one")
-    upper = below[0]
-    lower = upper - 1
 
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if abs(phase[0]) > 90:
         raise DataError(f"loop gain phase {phase[0]:.1f} deg at {frequency[0]:.3g} Hz, not negative feedback")
 
-    # interpolate on log frequency and log magnitude
-    weight = np.log(magnitude[lower]) / (np.log(magnitude[lower]) - np.log(magnitude[upper]))
-    crossing = np.exp(np.log(frequency[lower]) + weight * (np.log(frequency[upper]) - np.log(frequency[lower])))
-    phase_at = phase[lower] + weight * (phase[upper] - phase[lower])
-    return crossing, 180 + phase_at
+    crossings = []
+    for lower in falling:
+        upper = lower + 1
+        # interpolate on log frequency and log magnitude
+        weight = np.log(magnitude[lower]) / (np.log(magnitude[lower]) - np.log(magnitude[upper]))
+        crossing = np.exp(np.log(frequency[lower]) + weight * (np.log(frequency[upper]) - np.log(frequency[lower])))
+        crossings.append((180 + phase[lower] + weight * (phase[upper] - phase[lower]), crossing))
+    pm, crossing = min(crossings)
+    return crossing, pm
 
 
 def point(directory, index):

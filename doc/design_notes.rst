@@ -31,6 +31,41 @@ Scratch runs disagreed with the sign-off runs
    Scratch decks without the PDK's ngbehavior=hsa gave other start-up times. Scratch folders
    now carry the same .spiceinit as the sign-off runs.
 
+Buffer
+------
+
+Output device too wide
+   The first output pfet (150/0.5 um) needed too little Vsg, so at ff and 85 C it held out1 at
+   2.76 V, pushed the top cascode into triode and left 62 dB of loop gain and 3.3 mV of offset at
+   0.3 V. The output pfet is now 50/1 um, which lowers out1.
+
+Cascode bias that did not track the corners
+   A long pfet diode biasing the top cascodes grew its overdrive 1.5 times from tt to ff at 85 C
+   and put XMc2 in triode (Vds 0.13 V against Vdsat 0.34 V). vbp now comes from a replica of the
+   folding sources plus a res_high_po drop, and vbc from the same arrangement, so the cascodes
+   keep their headroom from ss at -20 C to ff at 85 C.
+
+Offset from the folding stage
+   The first sizing read mean + 3 sigma of 7.09 mV at tt and 0.5 V (sigma 1.96 mV) in the offset
+   bench, because the folding sources and mirror dominate where the pfet pair works alone. The
+   folding sources are now 90/20 um and the mirror 28/20 um, which halves their gm, and XRvn
+   raises the cascode gate to keep the mirror's headroom. Sigma is now 1.35 mV.
+
+Phase margin lost to the longer mirror
+   The longer mirror lowered its pole, and the margin into 30 pF at ff_hot fell to 53.3 degrees
+   in pm_sweep and 54.8 degrees at 1.5 V in stability. Rz was raised from about 4.6 to about
+   9 kohm, which brings the sweep back to 64.0 degrees.
+
+Slew under its budget at ss_cold
+   Scratch transients at ss_cold (25 kohm and 1.5 pF source, 30 pF load) give 1.23 V/us rising
+   and 1.35 V/us falling against the 1.5 V/us budget. The rising edge is set by the 9.4 uA tail
+   into Cc (6.7 pF at high cap) and the falling edge by the 57 uA sink. The settle rows still
+   hold with room at every corner, so no current was added against the supply row.
+
+Input level lost inside .control
+   A .param cannot be read with $& inside .control, so the first loop-gain tables carried no
+   input level. The decks read it from @vinput[dc].
+
 Interface
 ---------
 

@@ -123,8 +123,8 @@ Second review
      - In strong inversion the two pairs at the tail handover give 1.41 times the gm of one pair,
        so the phase margin can dip between the five input levels of the phase margin row.
      - serious
-     - Cc is sized for 1.4 times gm1 at the handover, and a row of the project's own sweeps the
-       input in 50 mV steps at each corner.
+     - The margin is designed where both pairs conduct, and a row of the project's own sweeps
+       the input in 25 mV steps at each corner and holds the smallest margin to 55 degrees.
      - row phase_margin_handover
    * - S3
      - With the tester clock stopped, registered outputs of the sequencer would block code_in or

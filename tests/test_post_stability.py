@@ -102,3 +102,15 @@ def test_garbled_table_fails(tmp_path):
     (tmp_path / "loop_1_v.txt").write_text(" frequency v(inn) v(inn) vin_v vin_v\n 1 0.5 x 1.5 0\n")
     with pytest.raises(DataError):
         post_stability.measure(str(tmp_path))
+
+
+def test_second_crossing_counts_when_worse(tmp_path, capsys):
+    # a resonance lifts the loop gain back above one near 20 MHz, where the phase is far lower
+    s = 2j * np.pi * FREQUENCY
+    resonance = 1 + 40 / (1 + s / (2 * np.pi * 20e6) * 0.02 + (s / (2 * np.pi * 20e6)) ** 2) * (s / (2 * np.pi * 20e6)) ** 2
+    forward = two_pole(FREQUENCY, 1e4, 150.0, 2e6) * resonance
+    write_point(tmp_path, 1, FREQUENCY, forward)
+    post_stability.measure(str(tmp_path))
+    result = figures(capsys.readouterr().out)
+    assert result["ugf_mhz"] > 10
+    assert result["pm_deg"] < 40
