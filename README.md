@@ -24,7 +24,38 @@ supply VDDL through level shifters.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `make check` (`signoff run signoff/nikgam.toml`) on a
+clean clone, on 2026-12-24, and from the schematic netlists: no block is drawn yet, so the
+levels rows still run on the schematic string. Each figure is the worst over the corners tt
+(3.3 V, 27 C), ss_cold (3.0 V, -20 C, high resistors and capacitors) and ff_hot (3.6 V, 85 C,
+low resistors and capacitors), or over 30 fixed-seed mismatch samples at tt where the row says
+so. The CI run took 417 s on 8 cores.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| levels_tt, largest abs(OUT - law) | 15 mV max | 1.905 mV | tt | met, schematic |
+| levels | 15 mV max | 1.955 mV | ff_hot | met, schematic string |
+| levels_mismatch | 15 mV max | 5.140 mV | tt, sample 21 | met, schematic string |
+| monotonic, smallest step | 0 mV min | 1.498 mV | ff_hot | met, schematic |
+| monotonic_mismatch | 0 mV min | 1.485 mV | tt, sample 25 | met, schematic |
+| tap_table, string alone | 4 mV max | 1.786 mV | ss_cold | met, schematic |
+| offset, mean +/- 3 sigma of 30 | +/-7 mV | 4.554 mV | tt, 0.5 V | met, schematic |
+| phase_margin, 5 inputs, 5 and 30 pF | 55 deg min | 66.3 deg | ff_hot, 30 pF, 1.5 V | met, schematic |
+| phase_margin_handover, 25 mV input sweep | 55 deg min | 64.0 deg | ff_hot, 30 pF | met, schematic |
+| settle_rise, code 0 to 63 | 5 us max | 2.14 us | ss_cold | met, schematic |
+| settle_fall, code 63 to 0 | 5 us max | 2.49 us | ss_cold | met, schematic |
+| test_pin, 100 us after the strobe | 1 mV max | 0.153 mV | tt | met, schematic |
+| supply_current, VDDA, string excluded | 220 uA max | 154.6 uA | tt | met, schematic |
+| startup time | 10 us max | 0.082 us | tt | met, schematic |
+| startup_current | 0.5 uA min | 9.61 uA | ss_cold | met, schematic |
+| vddl_off, excess VHIGH current | 0.5 uA max | 3.4e-5 uA | ss_cold | met, schematic |
+| noise at code 46 (stretch) | 150 uV max | 63.9 uV | ss_cold | met, schematic estimate |
+| model_agreement | 3 mV max | | | not built, pending |
+| logic_bench, logic_reset | 0 max | | | not built, pending |
+| flow_violations, flow_setup, flow_hold | 0 max, 0 ns min | | | not built, pending |
+
+The verdict of that run is SIGNOFF OPEN: every row that fails stands in signoff/pending, which
+also lists each part of the specification not built yet.
 
 ## Ports
 
