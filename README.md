@@ -49,7 +49,7 @@ so. The CI run took 417 s on 8 cores.
 | startup time | 10 us max | 0.082 us | tt | met, schematic |
 | startup_current | 0.5 uA min | 9.61 uA | ss_cold | met, schematic |
 | vddl_off, excess VHIGH current | 0.5 uA max | 3.4e-5 uA | ss_cold | met, schematic |
-| noise at code 46 (stretch) | 150 uV max | 63.9 uV | ss_cold | met, schematic estimate |
+| noise at code 46 (stretch), on switches as 4kT Ron | 150 uV max | 63.9 uV | ss_cold | met, schematic .noise estimate |
 | model_agreement | 3 mV max | | | not built, pending |
 | logic_bench, logic_reset | 0 max | | | not built, pending |
 | flow_violations, flow_setup, flow_hold | 0 max, 0 ns min | | | not built, pending |
