@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from spicedata import DataError
+from spicedata import DataError, column
 
 CODES = 64
 GAMMA = 2.2
@@ -20,6 +20,12 @@ def decode(bits, threshold):
     for weight, wave in enumerate(bits):
         code += (np.asarray(wave) > threshold).astype(int) << weight
     return code
+
+
+def read_code(table):
+    """Pixel code at every time point of a channel bench, and the VDDL/2 threshold it used."""
+    threshold = 0.5 * np.max(column(table, "v(vddl)"))
+    return decode([column(table, f"v(d{bit})") for bit in range(6)], threshold), threshold
 
 
 def holds(time, code, guard):

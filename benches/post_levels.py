@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from gamma import CODES, decode, holds, law, value_at
+from gamma import CODES, holds, law, read_code, value_at
 from spicedata import DataError, column, emit, main, read_table
 
 GUARD = 0.5e-6             # shortest hold taken as a code, longer than any decoding glitch
@@ -14,8 +14,7 @@ SAMPLE_BEFORE_EDGE = 20e-9
 def settled_levels(table):
     """Code -> (out, vlow, vhigh) at the end of its last hold."""
     time = column(table, "time")
-    vddl = column(table, "v(vddl)")
-    code = decode([column(table, f"v(d{bit})") for bit in range(6)], 0.5 * np.max(vddl))
+    code, _ = read_code(table)
     levels = {}
     for value, begin, finish in holds(time, code, GUARD):
         instant = finish - SAMPLE_BEFORE_EDGE

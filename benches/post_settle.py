@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from gamma import decode, holds
+from gamma import holds, read_code
 from spicedata import DataError, column, emit, main, read_table
 
 BAND = 2e-3
@@ -33,8 +33,7 @@ def settling_time(time, out, edge, end):
 def step_times(table):
     time = column(table, "time")
     out = column(table, "v(out)")
-    code = decode([column(table, f"v(d{bit})") for bit in range(6)],
-                  0.5 * np.max(column(table, "v(vddl)")))
+    code, _ = read_code(table)
     spans = holds(time, code, GUARD)
     found = {}
     for previous, current in zip(spans, spans[1:]):

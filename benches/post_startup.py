@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from spicedata import DataError, column, emit, main, read_table
+from spicedata import DataError, column, emit, main, ramp_reached, read_table
 
 BAND = 0.05
 FINAL = 2e-6
@@ -14,10 +14,7 @@ RAMPS = ("fast", "slow")
 
 def start_up(time, supply, current):
     """Return (settling time after vdda reaches its final value, final current)."""
-    final_supply = supply[-1]
-    if not final_supply > 0 or supply[0] > 0.1 * final_supply:
-        raise DataError("vdda does not ramp up from 0")
-    reached = time[np.argmax(supply >= final_supply * (1 - 1e-6))]
+    reached = ramp_reached(time, supply)
 
     tail = time >= time[-1] - FINAL
     if time[-1] - reached < HOLD + FINAL or np.count_nonzero(tail) < 2:

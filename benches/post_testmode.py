@@ -2,9 +2,7 @@
 
 import os
 
-import numpy as np
-
-from gamma import CODES, decode, holds, value_at
+from gamma import CODES, holds, read_code, value_at
 from spicedata import DataError, column, emit, main, read_table
 
 SAMPLE_AFTER = 100e-6
@@ -22,8 +20,7 @@ def tap_name(code):
 def step_errors(table):
     """(code, strobe, TEST - tap) for every step taken with test_en high."""
     time = column(table, "time")
-    threshold = 0.5 * np.max(column(table, "v(vddl)"))
-    code = decode([column(table, f"v(d{bit})") for bit in range(6)], threshold)
+    code, threshold = read_code(table)
     enabled = column(table, "v(test_en)") > threshold
     state = code + CODES * enabled
     errors = []

@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from spicedata import DataError, column, emit, main, read_table
+from spicedata import DataError, column, emit, main, ramp_reached, read_table
 
 SETTLE = 5e-6
 WINDOW = 20e-6
@@ -13,10 +13,8 @@ WINDOW = 20e-6
 def excess_current(table):
     time = column(table, "time")
     supply = column(table, "v(vdd_source)")
+    reached = ramp_reached(time, supply)
     final = supply[-1]
-    if not final > 0 or supply[0] > 0.1 * final:
-        raise DataError("vdda does not ramp up from 0")
-    reached = time[np.argmax(supply >= final * (1 - 1e-6))]
     start = reached + SETTLE
     if time[-1] - start < WINDOW:
         raise DataError(f"only {time[-1] - start:.3g} s after vdda settled")

@@ -54,6 +54,14 @@ def column(table, name):
         raise DataError(f"no vector {name}; have {', '.join(sorted(table))}") from None
 
 
+def ramp_reached(time, supply):
+    """Time at which a supply ramped up from 0 first reaches its final value."""
+    final = supply[-1]
+    if not final > 0 or supply[0] > 0.1 * final:
+        raise DataError("supply does not ramp up from 0")
+    return time[np.argmax(supply >= final * (1 - 1e-6))]
+
+
 def run_dir():
     directory = os.environ.get("SIGNOFF_DIR", ".")
     if not os.path.isdir(directory):
