@@ -7,59 +7,89 @@ from spicedata import DataError
 
 VDD = 3.3
 STRING = 10e-6
+END = 5e-6
+NODES = [f"s{bit}" for bit in range(6)] + ["st"]
 
 
-def columns(excess, end=40e-6, ramp_end=11e-6):
-    """VDDA ramps from 1 us to ramp_end; the channel draws excess(time) on top of the string current."""
-    time = np.linspace(0, end, 4001)
-    supply = VDD * np.clip((time - 1e-6) / (ramp_end - 1e-6), 0, 1)
-    return {"time": time, "v(vdd_source)": supply,
-            "i(vhigh_source)": -(STRING + excess(time)), "i(vhigh_lone)": np.full_like(time, -STRING)}
+def columns(excess, end=END):
+    """VDDA up from the start, latch nodes released from 0; the channel draws excess(time) on top of the string."""
+    time = np.concatenate([np.linspace(0, 100e-9, 1001), np.linspace(100e-9, end, 1000)[1:]])
+    table = {"time": time, "v(vdd_source)": np.full_like(time, VDD),
+             "i(vhigh_source)": -(STRING + excess(time)), "i(vhigh_lone)": np.full_like(time, -STRING)}
+    rise = VDD * (1 - np.exp(-time / 2e-9))
+    for node in NODES:
+        table[f"v(xdut.xiface.{node})"] = rise
+        table[f"v(xdut.xiface.{node}b)"] = rise
+    return table
 
 
 def run(tmp_path, capsys, table):
     write(tmp_path, "vddl_off.txt", table)
     post_vddl_off.measure(str(tmp_path))
-    name, value = capsys.readouterr().out.split(" = ")
-    assert name == "excess_ua"
-    return float(value)
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    assert set(figures) == {"excess_ua", "leak_ua"}
+    return figures
 
 
-def test_known_excess(tmp_path, capsys):
-    assert run(tmp_path, capsys, columns(lambda time: 0.3e-6 + 0 * time)) == pytest.approx(0.3, rel=1e-3)
+def test_known_short_and_leak(tmp_path, capsys):
+    # 1 mA through every selected row for 4 ns, then 3 nA of leakage
+    short = lambda time: np.where(time < 4e-9, 1e-3, 3e-9)
+    figures = run(tmp_path, capsys, columns(short))
+    assert figures["excess_ua"] == pytest.approx(1000, rel=1e-3)
+    assert figures["leak_ua"] == pytest.approx(3e-3, rel=1e-3)
+
+
+def test_short_at_first_point_counts(tmp_path, capsys):
+    short = lambda time: np.where(time == 0, 0.8e-6, 0.1e-6)
+    assert run(tmp_path, capsys, columns(short))["excess_ua"] == pytest.approx(0.8, rel=1e-3)
 
 
 def test_lower_current_reads_negative(tmp_path, capsys):
-    assert run(tmp_path, capsys, columns(lambda time: -0.2e-6 + 0 * time)) == pytest.approx(-0.2, rel=1e-3)
+    figures = run(tmp_path, capsys, columns(lambda time: -0.2e-6 + 0 * time))
+    assert figures["excess_ua"] == pytest.approx(-0.2, rel=1e-3)
+    assert figures["leak_ua"] == pytest.approx(-0.2, rel=1e-3)
 
 
-def test_ramp_surge_ignored(tmp_path, capsys):
-    # 100 uA while vdda ramps and up to 5 us after, then 0.1 uA
-    surge = lambda time: np.where(time < 15.9e-6, 100e-6, 0.1e-6)
-    assert run(tmp_path, capsys, columns(surge)) == pytest.approx(0.1, rel=1e-3)
+def test_leak_from_last_microsecond(tmp_path, capsys):
+    late = lambda time: np.where(time < END - 1.5e-6, 0.4e-6, 0.1e-6)
+    figures = run(tmp_path, capsys, columns(late))
+    assert figures["excess_ua"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["leak_ua"] == pytest.approx(0.1, rel=1e-3)
 
 
 @pytest.mark.parametrize("early, late", [(0.4e-6, 0.2e-6), (0.2e-6, 0.4e-6)])
 def test_worst_in_either_order(tmp_path, capsys, early, late):
-    excess = lambda time: np.where(time < 28e-6, early, late)
-    assert run(tmp_path, capsys, columns(excess)) == pytest.approx(0.4, rel=1e-3)
+    excess = lambda time: np.where(time < 2e-6, early, late)
+    assert run(tmp_path, capsys, columns(excess))["excess_ua"] == pytest.approx(0.4, rel=1e-3)
 
 
-def test_short_window_fails(tmp_path, capsys):
-    with pytest.raises(DataError):
-        run(tmp_path, capsys, columns(lambda time: 0 * time, end=30e-6))
-
-
-def test_unramped_supply_fails(tmp_path, capsys):
+@pytest.mark.parametrize("node", ["s3", "s3b", "st", "stb"])
+def test_latch_not_started_low_fails(tmp_path, capsys, node):
     table = columns(lambda time: 0 * time)
-    table["v(vdd_source)"] = np.full_like(table["time"], VDD)
+    table[f"v(xdut.xiface.{node})"] = np.full_like(table["time"], VDD)
     with pytest.raises(DataError):
         run(tmp_path, capsys, table)
 
 
-def test_missing_vector_fails(tmp_path, capsys):
+def test_ramped_supply_fails(tmp_path, capsys):
     table = columns(lambda time: 0 * time)
-    del table["i(vhigh_lone)"]
+    table["v(vdd_source)"] = VDD * np.clip(table["time"] / 1e-6, 0, 1)
+    with pytest.raises(DataError):
+        run(tmp_path, capsys, table)
+
+
+def test_short_run_fails(tmp_path, capsys):
+    with pytest.raises(DataError):
+        run(tmp_path, capsys, columns(lambda time: 0 * time, end=1.5e-6))
+
+
+@pytest.mark.parametrize("vector", ["i(vhigh_lone)", "v(xdut.xiface.s5b)"])
+def test_missing_vector_fails(tmp_path, capsys, vector):
+    table = columns(lambda time: 0 * time)
+    del table[vector]
     with pytest.raises(DataError):
         run(tmp_path, capsys, table)
 
