@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/nikgam_string.spice cells/nikgam_switch.spice
 
-.PHONY: all views netlists test levels check clean
+.PHONY: all views netlists test levels crossings check clean
 
 all: views levels
 
@@ -28,6 +28,19 @@ levels: views
 	signoff sim signoff/nikgam.toml levels --corner tt
 	@echo "code  error/mV"
 	@cat build/signoff/nikgam.sim.levels/spec/levels/tt/levels_error.txt
+
+# each block's shortest bench once at the crossings of the corners, outside CI
+CROSSINGS := ss_cold:vdd=3.6 ff_hot:vdd=3.0 ss_cold:temp=85 ff_hot:temp=-20
+CROSSING_BENCHES := taps startup vddl_off stability offset settle testmode levels
+
+crossings: views
+	@mkdir -p build
+	@rm -f build/crossings.txt
+	@status=0; for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
+	  signoff sim signoff/nikgam.toml $$bench --corner $${crossing%%:*} --at $${crossing#*:} --samples 0 \
+	    > build/crossing.log 2>&1 || { echo "$$bench $$crossing: signoff sim failed"; status=1; }; \
+	  grep -E "^($$bench |row |error)" build/crossing.log || { echo "$$bench $$crossing: no figure"; status=1; }; \
+	done; done >> build/crossings.txt; cat build/crossings.txt; exit $$status
 
 check: views test
 	@status=0; for config in $(CONFIGS); do \

@@ -133,3 +133,56 @@ Second review
      - test_mode low selects code_in and forces test_en low combinationally, whatever the clock
        and register states. The logic bench checks it with the clock stopped and before reset.
      - sequencer bench, not built yet
+
+Review of the changed plan
+--------------------------
+
+The plan was read again after the string layout, the model, the sequencer and the benches
+pm_sweep, vhigh_unpowered and scan were added, with cases worked by hand from the PDK's model
+cards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - The Vth mismatch coefficients are per device, so an input pair's difference carries the
+       square root of 2 times that sigma. Pair areas of 150 and 75 um2 give 1.39 and 1.34 mV
+       from the pairs alone and fail the offset row in about 9% of seed sets.
+     - serious
+     - Pair areas of 300 um2 (pfet) and 150 um2 (nfet) or more. The buffer already uses 384 and
+       200 um2, so only the arithmetic of the plan changed.
+     - row offset
+   * - T2
+     - A tester that lowers test_mode and stops its clock within two edges leaves the
+       synchroniser, index, hold counter and done where they were, so the next scan resumes
+       mid-way or never strobes. A test_mode dip shorter than a clock does the same.
+     - serious
+     - test_mode low clears the synchroniser, index, hold counter, strobe and done
+       asynchronously, and they are released on the clock.
+     - sequencer logic bench (retest after a stopped clock, sub-clock dip), not built yet
+   * - T3
+     - The bench table undercounted the CI time, and a scan bench over the whole 64-code scan
+       simulates 0.9 ms of the channel.
+     - minor
+     - The scan bench covers codes 0, 63 and 1 only, and the CI time is read from the run log.
+     - CI wall time in the run log
+   * - T4
+     - The model's mismatch draws had no block run for the string, because the only runs with
+       string mismatch were whole-channel samples dominated by the buffer offset.
+     - minor
+     - The string alone and the buffer alone each run 30 fixed-seed samples for the model's
+       sigmas.
+     - the model's mismatch make target, not built yet
+   * - T5
+     - An output level written as tap + Vos + V/A0 has the sign of the gain term wrong, and a
+       signed code-32 difference fails a lone maximum whenever it is negative.
+     - minor
+     - The model takes E(V) = Vout - Vin from a unity-gain sweep, which holds the offset and the
+       gain error together, and the model bench prints the absolute difference.
+     - row model_agreement, not built yet
