@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/nikgam_string.spice cells/nikgam_switch.spice
 
-.PHONY: all views netlists test levels check clean
+.PHONY: all views layout netlists test levels check clean
 
 all: views levels
 
@@ -17,6 +17,17 @@ build/cells/nikgam_switch.spice: scripts/gen_switch.py
 	@mkdir -p build/cells
 	$(PYTHON) scripts/gen_switch.py $@
 
+# string layout, drawn by Magic in batch
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/nikgam_string.mag
+
+build/layout/nikgam_string.mag: scripts/draw_string.py scripts/gen_string.py
+	@rm -rf build/layout && mkdir -p build/layout
+	$(PYTHON) scripts/draw_string.py build/layout/nikgam_string.tcl
+	cd build/layout && $(MAGIC) nikgam_string.tcl > magic.log 2>&1 </dev/null
+	@test -s $@ || { tail -n 20 build/layout/magic.log; exit 1; }
+
 netlists:
 	$(PYTHON) scripts/gen_string.py cells/nikgam_string.spice
 	$(PYTHON) scripts/gen_switch.py cells/nikgam_switch.spice
@@ -29,7 +40,7 @@ levels: views
 	@echo "code  error/mV"
 	@cat build/signoff/nikgam.sim.levels/spec/levels/tt/levels_error.txt
 
-check: views test
+check: views layout test
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \

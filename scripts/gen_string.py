@@ -9,7 +9,6 @@ GAMMA = 2.2
 QUARTERS = 1600            # string length in quarter units, 1.5 mV each over a 2.4 V span
 UNIT_W = 2.85              # um, res_high_po standard width
 UNIT_L = 4.0               # um, about 600 ohm with both heads
-TAP_WIRE = "6f"            # tap strap from the array edge to its switch
 FRACTION_GROUPS = {0: [], 1: [4], 2: [2], 3: [2, 4]}
 
 
@@ -34,6 +33,22 @@ def segment_groups(quarters):
     return [1] * whole + FRACTION_GROUPS[fraction]
 
 
+def elements():
+    """Series elements from vlow to vhigh as (code, low, high, units); the last one of a code ends on its tap."""
+    positions = tap_positions()
+    nodes = ["vlow"] + [f"t{code}" for code in range(1, CODES - 1)] + ["vhigh"]
+    chain = []
+    units = 0
+    for code in range(1, CODES):
+        groups = segment_groups(positions[code] - positions[code - 1])
+        for index, size in enumerate(groups):
+            low = nodes[code - 1] if index == 0 else f"n{code}_{index}"
+            high = nodes[code] if index == len(groups) - 1 else f"n{code}_{index + 1}"
+            chain.append((code, low, high, list(range(units + 1, units + size + 1))))
+            units += size
+    return chain
+
+
 def netlist():
     positions = tap_positions()
     nodes = ["vlow"] + [f"t{code}" for code in range(1, CODES - 1)] + ["vhigh"]
@@ -41,26 +56,20 @@ def netlist():
              "", ".subckt nikgam_string " + " ".join(nodes) + " vss", "",
              f"* every unit is res_high_po {UNIT_W} x {UNIT_L} um, about 600 ohm, so the string draws",
              "* 10 uA over 2.4 V and a quarter unit is one 1.5 mV step; each unit is its own",
-             "* instance so that it takes its own mismatch draw", ""]
-    units = 0
+             "* instance so that it takes its own mismatch draw; wire loads come from the",
+             "* extracted layout (scripts/draw_string.py)", ""]
+    chain = elements()
     for code in range(1, CODES):
+        segment = [element for element in chain if element[0] == code]
         quarters = positions[code] - positions[code - 1]
-        groups = segment_groups(quarters)
-        lines.append(f"* tap {code}: {positions[code]}/{QUARTERS}, "
-                     f"{quarters} quarters, groups {' '.join(str(size) for size in groups)}")
-        low, high = nodes[code - 1], nodes[code]
-        for index, size in enumerate(groups):
-            start = low if index == 0 else f"n{code}_{index}"
-            end = high if index == len(groups) - 1 else f"n{code}_{index + 1}"
-            for branch in range(size):
-                units += 1
-                lines.append(f"XR{units} {start} {end} vss sky130_fd_pr__res_high_po "
+        lines.append(f"* tap {code}: {positions[code]}/{QUARTERS}, {quarters} quarters, "
+                     f"groups {' '.join(str(len(element[3])) for element in segment)}")
+        for _, low, high, units in segment:
+            for unit in units:
+                lines.append(f"XR{unit} {low} {high} vss sky130_fd_pr__res_high_po "
                              f"w={UNIT_W} l={UNIT_L}")
         lines.append("")
-    lines.append("* estimated wire loads")
-    for node in nodes[1:-1]:
-        lines.append(f"Cwire_{node} {node} vss {TAP_WIRE}")
-    lines.append("")
+    units = chain[-1][3][-1]
     lines.append(f"* {units} units")
     lines.append(".ends nikgam_string")
     return "\n".join(lines) + "\n", units
