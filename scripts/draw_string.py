@@ -197,7 +197,7 @@ def draw(columns=COLUMNS):
         script.paint(layer, x - half, y - half, x + half, y + half)
     script.label("vss", "metal1", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
 
-    lines += ["select top cell", "writeall force", "quit -noprompt"]
+    lines += ["select top cell", "writeall force", "gds write nikgam_string.gds", "quit -noprompt"]
     return "\n".join(lines) + "\n", len(rows), dummies
 
 

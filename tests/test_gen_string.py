@@ -29,3 +29,18 @@ def test_netlist_repeats_every_unit():
     text, units = gen_string.netlist()
     assert text.count("sky130_fd_pr__res_high_po") == units
     assert " m=" not in text and "mult" not in text
+
+
+def test_elements_run_from_vlow_to_vhigh():
+    chain = gen_string.elements()
+    assert chain[0][1] == "vlow" and chain[-1][2] == "vhigh"
+    assert all(low[2] == high[1] for low, high in zip(chain, chain[1:]))
+    units = [unit for element in chain for unit in element[3]]
+    assert units == list(range(1, len(units) + 1))
+    ends = [element[2] for element in chain if not element[2].startswith("n")]
+    assert ends == [f"t{code}" for code in range(1, 63)] + ["vhigh"]
+
+
+def test_netlist_has_no_ideal_capacitors():
+    text, _ = gen_string.netlist()
+    assert not any(line.lower().startswith("c") for line in text.splitlines())
