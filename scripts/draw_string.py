@@ -12,7 +12,6 @@ GRID = 0.005
 # unit, from the kit's generator
 UNIT_W = 2.85
 UNIT_H = 8.16
-HEAD_X = 1.405
 HEAD_Y = (1.975, 4.02)
 
 # the kit's own finger spacing, 0.48 um of poly, in both directions
@@ -25,7 +24,7 @@ STRAP_Y = 4.0
 LINK_HALF = 0.5
 BAR = (1.375, 2.1)
 
-# tap straps on metal2, below the via on their own half of the row
+# tap straps on metal2, between the via and the middle of the row
 VIA_Y = 3.75
 VIA_HALF = 0.13
 PAD_HALF = 0.215
@@ -69,9 +68,7 @@ def snap(value):
 
 
 class Script:
-    def __init__(self, columns, rows):
-        self.columns = columns
-        self.rows = rows
+    def __init__(self):
         self.lines = []
 
     def x(self, column):
@@ -115,7 +112,7 @@ class Script:
 def draw(columns=COLUMNS):
     chain = gen_string.elements()
     rows = place(chain, columns)
-    script = Script(columns, rows)
+    script = Script()
     lines = script.lines
     lines += ["load nikgam_string", "box values 0 0 0 0",
               "magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 first "
@@ -176,6 +173,7 @@ def draw(columns=COLUMNS):
         for side in (-1, 1):
             here = sorted((column, name) for row, where, column, name in taps
                           if row == row_index and where == side)
+            # tracks nearer the middle go to taps further west, so no stub crosses a track
             if len(here) > TRACKS:
                 raise ValueError(f"row {row_index} has {len(here)} taps on one side")
             for track, (column, name) in enumerate(here):
