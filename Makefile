@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/nikgam_string.spice cells/nikgam_switch.spice
 
-.PHONY: all views netlists test levels crossings check clean
+.PHONY: all views layout netlists test levels crossings check clean
 
 all: views levels
 
@@ -17,6 +17,17 @@ build/cells/nikgam_switch.spice: scripts/gen_switch.py
 	@mkdir -p build/cells
 	$(PYTHON) scripts/gen_switch.py $@
 
+# string layout, drawn by Magic in batch
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/nikgam_string.mag
+
+build/layout/nikgam_string.mag: scripts/draw_string.py scripts/gen_string.py
+	@rm -rf build/layout && mkdir -p build/layout
+	$(PYTHON) scripts/draw_string.py build/layout/nikgam_string.tcl
+	cd build/layout && $(MAGIC) nikgam_string.tcl > magic.log 2>&1 </dev/null
+	@test -s $@ || { tail -n 20 build/layout/magic.log; exit 1; }
+
 netlists:
 	$(PYTHON) scripts/gen_string.py cells/nikgam_string.spice
 	$(PYTHON) scripts/gen_switch.py cells/nikgam_switch.spice
@@ -24,8 +35,8 @@ netlists:
 test:
 	$(PYTHON) -m pytest -q tests
 
-levels: views
-	signoff sim signoff/nikgam.toml levels --corner tt
+levels: views layout
+	signoff sim signoff/nikgam.toml levels --corner tt --samples 0
 	@echo "code  error/mV"
 	@cat build/signoff/nikgam.sim.levels/spec/levels/tt/levels_error.txt
 
@@ -33,7 +44,7 @@ levels: views
 CROSSINGS := ss_cold:vdd=3.6 ff_hot:vdd=3.0 ss_cold:temp=85 ff_hot:temp=-20
 CROSSING_BENCHES := taps startup vddl_off stability offset settle testmode levels
 
-crossings: views
+crossings: views layout
 	@mkdir -p build
 	@rm -f build/crossings.txt
 	@status=0; for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
@@ -42,7 +53,7 @@ crossings: views
 	  grep -E "^($$bench |row |error)" build/crossing.log || { echo "$$bench $$crossing: no figure"; status=1; }; \
 	done; done >> build/crossings.txt; cat build/crossings.txt; exit $$status
 
-check: views test
+check: views layout test
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
