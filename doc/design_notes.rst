@@ -81,6 +81,29 @@ The vddl_off bench cannot show the hazard it guards
    up with both nodes high and both output inverters low, so no row is selected. The detector
    stays in the design. A planted case for the row needs the shifter state forced at power-up.
 
+String layout
+-------------
+
+String netlist refused by LVS
+   The first string sign-off failed LVS because the netlist still held the estimated tap wire
+   capacitors (Cwire_t1 to Cwire_t62), which no layout can draw. The generator no longer writes
+   them, and the extracted layout supplies the wiring capacitance.
+
+Kit generator drew into an unnamed cell
+   Called in batch before any cell was loaded and without a box, magic::gencell placed the unit
+   in an unnamed cell, and the getcell calls after it placed nothing. The layout script now
+   loads nikgam_string and sets a box first, reads the unit's cell name from the generated
+   instance, deletes that instance and places every unit with getcell.
+
+Magic batch errors pass silently
+   A Tcl error in the batch script leaves Magic with exit status 0. The make rule deletes
+   build/layout first and fails when no nikgam_string.mag has been written.
+
+Rows that end on their bottom heads
+   A row with an even number of elements leaves the chain on its bottom heads, a full row away
+   from the entry of the next row. The placement moves the last element to the next row in that
+   case, and the empty slot holds a dummy tied to VLOW (43 such slots in all).
+
 Channel benches
 ---------------
 
