@@ -40,18 +40,22 @@ levels: views layout
 	@echo "code  error/mV"
 	@cat build/signoff/nikgam.sim.levels/spec/levels/tt/levels_error.txt
 
-# each block's shortest bench once at the crossings of the corners, outside CI
+# each block's shortest bench once at the crossings of the corners, outside CI (make -j4 crossings)
 CROSSINGS := ss_cold:vdd=3.6 ff_hot:vdd=3.0 ss_cold:temp=85 ff_hot:temp=-20
 CROSSING_BENCHES := taps startup vddl_off stability offset settle testmode levels
 
-crossings: views layout
-	@mkdir -p build
-	@rm -f build/crossings.txt
-	@status=0; for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
-	  signoff sim signoff/nikgam.toml $$bench --corner $${crossing%%:*} --at $${crossing#*:} --samples 0 \
-	    > build/crossing.log 2>&1 || { echo "$$bench $$crossing: signoff sim failed"; status=1; }; \
-	  grep -E "^($$bench |row |error)" build/crossing.log || { echo "$$bench $$crossing: no figure"; status=1; }; \
-	done; done >> build/crossings.txt; cat build/crossings.txt; exit $$status
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.txt)
+	@cat $^ > build/crossings.txt
+	@cat build/crossings.txt
+
+build/crossings/%.txt: views layout
+	@mkdir -p build/crossings
+	@rm -f $@ $@.part
+	@status=0; for crossing in $(CROSSINGS); do \
+	  signoff sim signoff/nikgam.toml $* --corner $${crossing%%:*} --at $${crossing#*:} --samples 0 \
+	    > build/crossings/$*.log 2>&1 || { echo "$* $$crossing: signoff sim failed"; status=1; }; \
+	  grep -E "^($* |row |error)" build/crossings/$*.log || { echo "$* $$crossing: no figure"; status=1; }; \
+	done >> $@.part; mv $@.part $@; exit $$status
 
 check: views layout test
 	@status=0; for config in $(CONFIGS); do \
