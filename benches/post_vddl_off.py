@@ -1,4 +1,4 @@
-"""excess_ua and leak_ua: VHIGH current of the channel beyond that of a lone string, with VDDL at 0."""
+"""excess_ua, peak_ua and leak_ua: VHIGH current of the channel beyond that of a lone string, with VDDL at 0."""
 
 import os
 
@@ -8,11 +8,12 @@ from spicedata import DataError, column, emit, main, read_table
 
 LATCHES = [f"s{bit}" for bit in range(6)] + ["st"]
 START_LOW = 0.1
+START = 1e-6
 TAIL = 1e-6
 
 
 def excess_current(table):
-    """Return (largest excess over the whole run, mean excess over the last microsecond)."""
+    """Return (mean excess over the first microsecond, largest excess, mean excess over the last microsecond)."""
     time = column(table, "time")
     supply = column(table, "v(vdd_source)")
     final = supply[-1]
@@ -25,18 +26,26 @@ def excess_current(table):
             if column(table, f"v(xdut.xiface.{node})")[0] > START_LOW * final:
                 raise DataError(f"latch node {node} does not start low")
 
-    tail = time >= time[-1] - TAIL
-    if time[-1] < 2 * TAIL or np.count_nonzero(tail) < 2:
+    if time[-1] < START + TAIL:
         raise DataError(f"run of {time[-1]:.3g} s is too short")
 
     # a source's current reads negative while it delivers
     excess = column(table, "i(vhigh_lone)") - column(table, "i(vhigh_source)")
-    return float(np.max(excess)), float(np.mean(excess[tail]))
+    return mean_over(time, excess, 0.0, START), float(np.max(excess)), mean_over(time, excess, time[-1] - TAIL, time[-1])
+
+
+def mean_over(time, wave, begin, end):
+    """Time average of a sampled wave between begin and end, so uneven time steps weigh by their length."""
+    inside = (time > begin) & (time < end)
+    points = np.concatenate(([begin], time[inside], [end]))
+    values = np.interp(points, time, wave)
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1])) / 2 / (end - begin))
 
 
 def measure(directory):
-    largest, leak = excess_current(read_table(os.path.join(directory, "vddl_off.txt")))
-    emit("excess_ua", 1e6 * largest)
+    start, peak, leak = excess_current(read_table(os.path.join(directory, "vddl_off.txt")))
+    emit("excess_ua", 1e6 * start)
+    emit("peak_ua", 1e6 * peak)
     emit("leak_ua", 1e6 * leak)
 
 

@@ -30,7 +30,7 @@ def run(tmp_path, capsys, table):
     for line in capsys.readouterr().out.splitlines():
         name, value = line.split(" = ")
         figures[name] = float(value)
-    assert set(figures) == {"excess_ua", "leak_ua"}
+    assert set(figures) == {"excess_ua", "peak_ua", "leak_ua"}
     return figures
 
 
@@ -38,13 +38,25 @@ def test_known_short_and_leak(tmp_path, capsys):
     # 1 mA through every selected row for 4 ns, then 3 nA of leakage
     short = lambda time: np.where(time < 4e-9, 1e-3, 3e-9)
     figures = run(tmp_path, capsys, columns(short))
-    assert figures["excess_ua"] == pytest.approx(1000, rel=1e-3)
+    # the sampled edge adds half of its 0.1 ns step
+    assert figures["excess_ua"] == pytest.approx(1e3 * 4.05e-9 / 1e-6 + 3e-3, rel=1e-3)
+    assert figures["peak_ua"] == pytest.approx(1000, rel=1e-3)
     assert figures["leak_ua"] == pytest.approx(3e-3, rel=1e-3)
 
 
-def test_short_at_first_point_counts(tmp_path, capsys):
+def test_start_window_is_one_microsecond(tmp_path, capsys):
+    # 2 uA for the first half microsecond only, none later
+    early = lambda time: np.where(time < 0.5e-6, 2e-6, 0.0)
+    figures = run(tmp_path, capsys, columns(early))
+    assert figures["excess_ua"] == pytest.approx(1.0, rel=0.01)
+    assert figures["leak_ua"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_short_at_first_point_counts_as_peak(tmp_path, capsys):
     short = lambda time: np.where(time == 0, 0.8e-6, 0.1e-6)
-    assert run(tmp_path, capsys, columns(short))["excess_ua"] == pytest.approx(0.8, rel=1e-3)
+    figures = run(tmp_path, capsys, columns(short))
+    assert figures["peak_ua"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["excess_ua"] == pytest.approx(0.1, rel=0.01)
 
 
 def test_lower_current_reads_negative(tmp_path, capsys):
@@ -61,9 +73,9 @@ def test_leak_from_last_microsecond(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("early, late", [(0.4e-6, 0.2e-6), (0.2e-6, 0.4e-6)])
-def test_worst_in_either_order(tmp_path, capsys, early, late):
+def test_peak_in_either_order(tmp_path, capsys, early, late):
     excess = lambda time: np.where(time < 2e-6, early, late)
-    assert run(tmp_path, capsys, columns(excess))["excess_ua"] == pytest.approx(0.4, rel=1e-3)
+    assert run(tmp_path, capsys, columns(excess))["peak_ua"] == pytest.approx(0.4, rel=1e-3)
 
 
 @pytest.mark.parametrize("node", ["s3", "s3b", "st", "stb"])
