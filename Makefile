@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/nikgam_string.spice cells/nikgam_switch.spice
 
-.PHONY: all views layout netlists test levels crossings check clean
+.PHONY: all views layout netlists test levels crossings records check clean
 
 all: views levels
 
@@ -56,6 +56,19 @@ build/crossings/%.txt: views layout
 	    > build/crossings/$*.log 2>&1 || { echo "$* $$crossing: signoff sim failed"; status=1; }; \
 	  grep -E "^($* |row |error)" build/crossings/$*.log || { echo "$* $$crossing: no figure"; status=1; }; \
 	done >> $@.part; mv $@.part $@; exit $$status
+
+# records that no row judges, for the datasheet: VHIGH current with VDDA at 0
+RECORD_CORNERS := tt ss_cold ff_hot
+
+records: views layout
+	@mkdir -p build
+	@rm -f build/records.txt
+	@for corner in $(RECORD_CORNERS); do \
+	  signoff sim signoff/nikgam.toml vhigh_unpowered --corner $$corner > build/records.log 2>&1 \
+	    || { cat build/records.log; exit 1; }; \
+	  grep -E "^vhigh_unpowered $$corner: " build/records.log >> build/records.txt \
+	    || { cat build/records.log; echo "vhigh_unpowered $$corner: no figure"; exit 1; }; \
+	done; cat build/records.txt
 
 check: views layout test
 	@status=0; for config in $(CONFIGS); do \

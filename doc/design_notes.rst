@@ -75,11 +75,33 @@ en pulsed high during the VDDA ramp
    and the sense node lagged the ramp. A 98 fF MIM capacitor from the sense node to VDDA holds
    en at 0.23 V or less during the ramp.
 
-The vddl_off bench cannot show the hazard it guards
-   With the detector disabled and the latch resets removed in a scratch copy, the excess VHIGH
-   current still read about 1e-5 uA, because in a simulation without mismatch the latches power
-   up with both nodes high and both output inverters low, so no row is selected. The detector
-   stays in the design. A planted case for the row needs the shifter state forced at power-up.
+The vddl_off bench could not show the hazard it guards
+   The latches power up symmetric without mismatch, and VHIGH is off during the VDDA ramp, so
+   the first bench read 2.2e-5 uA at tt with the detector's sense device tied to VDDA as well
+   as with a working detector. The bench now starts with VDDA, VHIGH and VLOW up and every latch
+   node at 0 V through .ic, which drives both outputs of every shifter high. Its figure is the
+   mean excess VHIGH current over the first microsecond. The planted fault then reads 3.8 to
+   5.2 uA at the three corners and a working channel about 1e-6 uA.
+
+Both latch nodes low do not last
+   Released from both nodes low without the detector, each latch leaves one node at 1.5 to
+   2.1 V and the other at VDDA within a few nanoseconds, and the output inverters then deselect
+   every row. The short lasts 3 to 5 ns at about 1 mA, and the taps recover in 80 to 120 ns
+   (3.6 to 5 pC a start). The detector holds the decoders off and resets the latches, so a
+   working channel draws no such charge. A peak-current figure was tried first, but a working
+   channel reads 0.07 to 0.22 uA of displacement current for about 1 ns there, so the row holds
+   the charge of the first microsecond as a mean current and the peak is only printed.
+
+Source currents ringing after the latches switch
+   With the trapezoidal rule the VHIGH source current of the new vddl_off start rang by
+   +-57 nA from one time point to the next for the whole run. The deck uses gear integration,
+   and the excess then settles to about 4 pA at tt.
+
+VHIGH on an unpowered channel
+   With VDDA's source at 0 V, VHIGH at 2.7 V through 100 ohm drives 8.9 to 9.6 mA into the
+   channel, nearly all of which leaves through the VDDA pin, and pulls the VHIGH pin to about
+   1.8 V (bench vhigh_unpowered). No circuit change is made, because the power-up order (VHIGH
+   and VLOW after VDDA, off before it) avoids it. The simulation does not model latch-up.
 
 String layout
 -------------
