@@ -48,3 +48,40 @@ def test_missing_step_fails(tmp_path):
     write(tmp_path, "settle.txt", channel_columns(time, code, out))
     with pytest.raises(DataError):
         post_settle.measure(str(tmp_path))
+
+
+def ringing_steps(rise_peak, fall_peak, tau=1e-6, hold=10e-6, step=5e-9):
+    """Code 0, 63, 0 with a damped bump of the given height beyond each final level."""
+    time, code, out = exponential_steps(0.1e-6, 0.1e-6, hold=hold, step=step)
+    for index, (peak, direction) in enumerate(((rise_peak, 1), (fall_peak, -1)), start=1):
+        after = time >= index * hold
+        elapsed = time[after] - index * hold
+        # t exp(-t / tau) peaks at tau with height tau / e
+        out[after] += direction * peak * np.e * (elapsed / tau) * np.exp(-elapsed / tau)
+    return time, code, out
+
+
+def excursions(tmp_path, capsys, rise_peak, fall_peak):
+    write(tmp_path, "settle.txt", channel_columns(*ringing_steps(rise_peak, fall_peak)))
+    post_settle.measure(str(tmp_path))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    return float(figures["overshoot_mv"]), float(figures["undershoot_mv"])
+
+
+def test_excursion_known_answer(tmp_path, capsys):
+    overshoot, undershoot = excursions(tmp_path, capsys, 0.03, 0.2)
+    assert overshoot == pytest.approx(30, abs=1)
+    assert undershoot == pytest.approx(200, abs=2)
+
+
+def test_excursion_edges_not_swapped(tmp_path, capsys):
+    overshoot, undershoot = excursions(tmp_path, capsys, 0.2, 0.03)
+    assert overshoot == pytest.approx(200, abs=2)
+    assert undershoot == pytest.approx(30, abs=1)
+
+
+def test_excursion_sign(tmp_path, capsys):
+    # a bump toward the start level is no excursion beyond the final level
+    overshoot, undershoot = excursions(tmp_path, capsys, -0.1, -0.1)
+    assert overshoot == pytest.approx(0, abs=0.5)
+    assert undershoot == pytest.approx(0, abs=0.5)
