@@ -42,7 +42,7 @@ XMn1 na2 inp ntn vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=8
 XMn2 na1 inn ntn vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * folded cascode summing
-* folding sources and mirror are long and large, so their share of the offset stays near 0.6 mV each
+* folding sources and mirror are long and large, so their share of the offset stays small
 XMf1 na1 ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=270 l=20 ad=78.3 as=78.3 pd=540.58 ps=540.58
 XMf2 na2 ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=270 l=20 ad=78.3 as=78.3 pd=540.58 ps=540.58
 * wide for a low vgs, so the folding sources keep their headroom
@@ -64,9 +64,11 @@ XMo out out1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=58 as=58 pd=400
 XMs out ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=136 l=2 ad=39.44 as=39.44 pd=272.58 ps=272.58
 
 * miller compensation
-* rz of about 9 kohm puts the zero near 4 MHz, well above 1/gm2
+* rz of about 9 kohm, well above 1/gm2, puts the zero in the left half plane.
+* cc of 8.5 pF holds out1 during the full-scale fall, because cc / (30 pF + cc) times the sink current
+* stays above the first-stage current at the low-cap corner, so the recovery leaves no undershoot.
 XRz out1 nz vss sky130_fd_pr__res_high_po w=1.41 l=38
-XCc nz out sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+XCc nz out sky130_fd_pr__cap_mim_m3_1 w=65 l=65
 
 * estimated wire loads
 Cwire_inp inp vss 20f
