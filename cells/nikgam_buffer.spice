@@ -4,7 +4,7 @@
 * every pmos mirror runs at the w/l per uA of XMbp (0.9 at l=20), low enough in overdrive
 * for the tail and folding sources to keep 100 mV over vdsat at vdda 3.0 V and 85 C
 * wide for the sink's vdsat at ff and 85 C
-XMbn ibn ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMbn ibn ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMbp ibp ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58
 
 * cascode and handover references
@@ -12,16 +12,16 @@ XMbp ibp ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=90 l=20 ad=26.1 as=26.1 pd
 * so the cascodes keep their headroom from ss at -20 C to ff at 85 C
 XMrn vbc ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=20 ad=6.52 as=6.52 pd=45.58 ps=45.58
 * drop set between xmm1 at ss and -20 C and xmd1 at ff and 85 C
-XRvn vbc vbn vss sky130_fd_pr__res_high_po w=0.35 l=215
+XRvn vbc vbn vss sky130_fd_pr__res_high_po w=0.35 l=205
 * vbn also sets the handover near 1.2 V, inside the overlap of both pairs at vdda 3.0 V.
 * Its width balances xmtn at ss and -20 C against xmt at ff, 85 C and vdda 3.0 V.
-XMvn vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=12 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XMvn vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=12 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * a quarter of xmbn
-XMrp vbp ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrp vbp ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58
 * replica of the folding sources
 XMvp nvp nvp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=20 ad=6.52 as=6.52 pd=45.58 ps=45.58
 * drop set between xmf1 at ss and -20 C and xmc2 at ff and 85 C
-XRvp nvp vbp vss sky130_fd_pr__res_high_po w=0.35 l=350
+XRvp nvp vbp vss sky130_fd_pr__res_high_po w=0.35 l=320
 
 * pmos pair and its tail
 XMt ntp ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=270 l=20 ad=78.3 as=78.3 pd=540.58 ps=540.58
@@ -32,6 +32,10 @@ XMp2 nc1 inn ntp ntp sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 ad=18.56 as=18.56 pd=
 * tail current switch
 * a little wider than both pair devices, so it takes just over half the tail when the input equals vbn
 XMsw nsw vbn ntp ntp sky130_fd_pr__pfet_g5v0d10v5 w=144 l=8 ad=41.76 as=41.76 pd=288.58 ps=288.58
+* A bleed of about 0.5 uA keeps nsw alive below the handover. Without it the diode starts from
+* nearly zero current, nsw lags the input by about 1 us and the nmos gate charge drags the tap
+* for 4 mV at ss and -20 C.
+XMbl nsw ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=20 ad=1.3 as=1.3 pd=9.58 ps=9.58
 * wide for a low vdsat of xmtn at the handover
 XMsd nsw nsw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMtn ntn nsw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
@@ -46,22 +50,22 @@ XMn2 na1 inn ntn vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=8
 XMf1 na1 ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=270 l=20 ad=78.3 as=78.3 pd=540.58 ps=540.58
 XMf2 na2 ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=270 l=20 ad=78.3 as=78.3 pd=540.58 ps=540.58
 * wide for a low vgs, so the folding sources keep their headroom
-XMc1 nb vbp na1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMc2 out1 vbp na2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMc1 nb vbp na1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMc2 out1 vbp na2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * wide for a low vdsat at the top of the range at ff and 85 C
-XMd1 nb vbc nc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMd2 out1 vbc nc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMd1 nb vbc nc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMd2 out1 vbc nc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * gate area kept below 600 um2 because the mirror pole sits a few MHz above the unity-gain frequency,
 * and l=14 lowers vdsat so the cascode window holds from ss at -20 C to ff at 85 C
 XMm1 nc1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=14 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMm2 nc2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=14 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * class-a output
-* w/l of 200 keeps vdsat under 0.2 V at 140 uA, so out reaches 2.7 V at vdda 3.0 V in saturation,
+* w/l of 240 keeps vdsat under 0.2 V at 140 uA, so out reaches 2.7 V at vdda 3.0 V in saturation,
 * while out1 stays low enough for the top cascode at ff and 85 C
-XMo out out1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
+XMo out out1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 * 17 times XMbn, 85 uA at tt and 57 uA at ss and -20 C
-XMs out ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=136 l=2 ad=39.44 as=39.44 pd=272.58 ps=272.58
+XMs out ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=170 l=2 ad=49.3 as=49.3 pd=340.58 ps=340.58
 
 * miller compensation
 * rz of about 9 kohm, well above 1/gm2, puts the zero in the left half plane.

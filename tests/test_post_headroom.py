@@ -11,7 +11,7 @@ def healthy():
     """Every device 0.5 V over vdsat, 10 uA, pmos values negative as the kit prints them."""
     devices = {}
     for device in post_headroom.ALWAYS + post_headroom.HANDOVER:
-        sign = -1 if device.split(".")[1] in ("xmbp", "xmrn", "xmvp", "xmt", "xmp1", "xmp2", "xmsw", "xmf1",
+        sign = -1 if device.split(".")[1] in ("xmbp", "xmrn", "xmvp", "xmt", "xmp1", "xmp2", "xmsw", "xmbl", "xmf1",
                                               "xmf2", "xmc1", "xmc2", "xmo", "xm3", "xm4", "xm5") else 1
         devices[device] = {"sign": sign, "vds": np.full(len(LEVELS), 0.7), "vdsat": np.full(len(LEVELS), 0.2),
                            "id": np.full(len(LEVELS), 10e-6)}
