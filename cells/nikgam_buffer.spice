@@ -30,9 +30,9 @@ XMp1 nc2 inp ntp ntp sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 ad=18.56 as=18.56 pd=
 XMp2 nc1 inn ntp ntp sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * tail current switch
-* a little wider than both pair devices, so it takes just over half the tail when the input equals vbn
+* a little wider than both pair devices together, so the handover sits just below vbn
 XMsw nsw vbn ntp ntp sky130_fd_pr__pfet_g5v0d10v5 w=144 l=8 ad=41.76 as=41.76 pd=288.58 ps=288.58
-* A bleed of about 0.5 uA keeps nsw alive below the handover. Without it the diode starts from
+* A bleed of about 0.25 uA keeps nsw alive below the handover. Without it the diode starts from
 * nearly zero current, nsw lags the input by about 1 us and the nmos gate charge drags the tap
 * for 4 mV at ss and -20 C.
 XMbl nsw ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=20 ad=1.3 as=1.3 pd=9.58 ps=9.58
@@ -64,7 +64,7 @@ XMm2 nc2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=14 ad=11.6 as=11.6 pd=80
 * w/l of 240 keeps vdsat under 0.2 V at 140 uA, so out reaches 2.7 V at vdda 3.0 V in saturation,
 * while out1 stays low enough for the top cascode at ff and 85 C
 XMo out out1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
-* 17 times XMbn, 85 uA at tt and 57 uA at ss and -20 C
+* 17 times XMbn, 85 uA at tt and 55 uA at ss and -20 C
 XMs out ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=170 l=2 ad=49.3 as=49.3 pd=340.58 ps=340.58
 
 * miller compensation
