@@ -42,7 +42,8 @@ levels: views layout
 
 # each block's shortest bench once at the crossings of the corners, outside CI (make -j4 crossings)
 CROSSINGS := ss_cold:vdd=3.6 ff_hot:vdd=3.0 ss_cold:temp=85 ff_hot:temp=-20
-CROSSING_BENCHES := taps startup vddl_off stability offset settle testmode levels
+CROSSING_BENCHES := taps startup vddl_off stability headroom offset settle testmode levels
+CROSSING_AT_offset := --at vin=0.5,1.5,2.5
 
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.txt)
 	@cat $^ > build/crossings.txt
@@ -52,7 +53,7 @@ build/crossings/%.txt: views layout
 	@mkdir -p build/crossings
 	@rm -f $@ $@.part
 	@status=0; for crossing in $(CROSSINGS); do \
-	  signoff sim signoff/nikgam.toml $* --corner $${crossing%%:*} --at $${crossing#*:} --samples 0 \
+	  signoff sim signoff/nikgam.toml $* --corner $${crossing%%:*} --at $${crossing#*:} $(CROSSING_AT_$*) --samples 0 \
 	    > build/crossings/$*.log 2>&1 || { echo "$* $$crossing: signoff sim failed"; status=1; }; \
 	  grep -E "^($* |row |error)" build/crossings/$*.log || { echo "$* $$crossing: no figure"; status=1; }; \
 	done >> $@.part; mv $@.part $@; exit $$status

@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Failures met while building the channel, with their cause and fix. Figures come from schematic
-runs of the named bench at the named corner.
+Failures met while building the channel, with their cause and fix. Figures come from runs of
+the named bench at the named corner. The buffer, bias, interface and switch array are simulated
+from their schematics, and the channel benches simulate the extracted string once it was drawn.
 
 Bias
 ----
@@ -57,10 +58,79 @@ Phase margin lost to the longer mirror
    9 kohm, which brings the sweep back to 64.0 degrees.
 
 Slew under its budget at ss_cold
-   Scratch transients at ss_cold (25 kohm and 1.5 pF source, 30 pF load) give 1.23 V/us rising
-   and 1.35 V/us falling against the 1.5 V/us budget. The rising edge is set by the 9.4 uA tail
-   into Cc (6.7 pF at high cap) and the falling edge by the 57 uA sink. The settle rows still
-   hold with room at every corner, so no current was added against the supply row.
+   Scratch transients of the first cut at ss_cold (25 kohm and 1.5 pF source, 30 pF load) gave
+   1.23 V/us rising and 1.35 V/us falling against the 1.5 V/us budget. With Cc at 8.45 pF (see
+   the undershoot note) both edges are Miller slews of 0.89 and 0.70 V/us there. The settle rows
+   still hold at ss_cold (2.99 and 3.73 us against 5 us in signoff sim settle), so no current was
+   added against the supply row and the class-AB output of the plan was not needed.
+
+Tail source in triode at VDDA 3.0 V and 85 C
+   The headroom bench read XMt 320 mV into triode at ff, 85 C and VDDA 3.0 V with 2.7 V in, and
+   the tail current fell from 25 to 16 uA. Once the switch takes the tail, ntp sits at
+   vbn + Vsg(XMsw). vbn came from a 1/12 um diode whose overdrive doubles from ss at -20 C to
+   ff at 85 C, and the 90/20 um tail had a vdsat of 0.55 V there. The pfet mirrors now run at
+   three times the W/L per uA, XMvn is 1.68/12 um and XMsw 144/8 um, and XMt keeps 129 mV.
+   Wider pairs and a wider XMsd and XMtn give the nfet tail its headroom at the lower handover.
+   The cost is area: the pfet mirrors hold about 18,000 um2 of gate, because their length of
+   20 um keeps their share of the offset small.
+
+Output pfet in triode at the top of the range
+   At ff, 85 C and VDDA 3.0 V, XMo (50/1 um) needed a vdsat of 0.38 V for 143 uA with 0.3 V
+   across it, and the loop gain fell to 81 dB with 2.7 V in. XMo is now 240/1 um (vdsat 0.18 V,
+   109 dB). The lower Vsg raises out1, so XMc1 and XMc2 are 80/1 um and XRvp is 320 um long to
+   keep the top cascode in saturation.
+
+Cascode window across the corners
+   XMd1 sat 32 mV in triode at ff_hot with 2.7 V in while XMm1 kept 650 mV. vbc follows the
+   beta multiplier's overdrive, which grows 2.3 times from ss_cold to ff_hot, and the mirror's
+   vdsat grows with it. XMm1 and XMm2 are now 40/14 um (same area), XMd1 and XMd2 40/1 um and
+   XRvn 205 um long, and the two devices keep 119 and 143 mV at their worst corners.
+
+Folding sources at ss_cold
+   XMf1 and XMf2 kept 50 mV at ss_cold with 0.3 V in. Their margin is the XRvp drop less the
+   overdrive of XMc1, so wider top cascodes raise it to 132 mV.
+
+Broken mirror ratio
+   Widening XMbn alone cut the current of XMrp, which mirrors it, by a quarter, and the folding
+   sources lost 48 mV of headroom. XMrp and XMs now scale with XMbn.
+
+Undershoot after the full-scale fall
+   The 63 to 0 step dipped 214 to 259 mV under its final level at ff_hot. During the fall the
+   sink sets the slope, and Cc times that slope was below the first-stage current, so out1 ran
+   up to 0.3 V under VDDA and needed 150 ns to come back after the slew. Cc is now 8.45 pF, so
+   Cc Is / (CL + Cc) exceeds the first-stage current at the low-cap corner, and the settle bench
+   reads no excursion on either edge. Scratch runs at ff_hot gave 95 mV of undershoot with a
+   60 x 60 um capacitor and none with 64 x 64 um, so 65 x 65 um keeps about 10% in hand.
+
+Levels still moving at the end of their hold
+   In the levels run at ss_cold, codes 37 and 38 moved by 1.1 and 1.5 mV in the last
+   microsecond of their 2 us hold, and a rerun of the first cut with 6 us holds moved code 37's
+   level by 1.68 mV. The tail-switch diode XMsd starts from nearly zero current where the
+   handover begins (near 1.0 V at ss_cold), so nsw lagged the input by about 1 us and the split
+   of the tail between the pairs, and with it the offset, settled late. A bleed of 0.25 uA
+   (XMbl) into nsw keeps the diode alive below the handover. The deck that signoff wrote for
+   levels at ss_cold, rerun in plain ngspice with hold=6u and a 390 us stop, now moves no level
+   by more than 0.046 mV against the 2 us run (code 36), and the largest error is unchanged at
+   1.873 mV. The 2 us hold is kept. What still moves in the last microsecond of a hold is the
+   tail of the sel time constant after a column change, which is gone by the sample point.
+
+Smallest saturation margins
+   Each figure is the smallest Vds - Vdsat of a device that must stay saturated over 0.3 to
+   2.7 V in 0.1 V steps (signoff sim signoff/nikgam.toml headroom, schematic). The input pairs,
+   XMtn, XMsw and XMsd count only where they carry a fifth of their largest current or more,
+   because the idle pair and its tail sit in triode by design and carry no signal there.
+
+   ====================== =========== ======== ==========
+   Corner                 Margin (mV) Device   Input (V)
+   ====================== =========== ======== ==========
+   tt                     154.0       XMtn     1.2
+   ss_cold                119.4       XMm1     0.3
+   ff_hot                 130.0       XMs      0.3
+   ff_hot, VDDA 3.0 V     119.8       XMo      2.7
+   ss_cold, VDDA 3.6 V    123.2       XMtn     1.2
+   ss_cold at 85 C        148.8       XMo      2.7
+   ff_hot at -20 C        133.0       XMtn     1.2
+   ====================== =========== ======== ==========
 
 Input level lost inside .control
    A .param cannot be read with $& inside .control, so the first loop-gain tables carried no
@@ -125,6 +195,40 @@ Rows that end on their bottom heads
    A row with an even number of elements leaves the chain on its bottom heads, a full row away
    from the entry of the next row. The placement moves the last element to the next row in that
    case, and the empty slot holds a dummy tied to VLOW (43 such slots in all).
+
+Crossings
+---------
+
+Each block's shortest bench ran once at four crossings of the corner settings, outside CI, by
+``make -j4 crossings``, which calls ``signoff sim signoff/nikgam.toml BENCH --corner C --at X
+--samples 0`` for each bench and crossing and collects the lines in build/crossings.txt. The
+string is the extracted layout and every other block its schematic. The ss_cold crossings keep
+VDDL at 1.62 V, so ss_cold at VDDA 3.6 V is the level shifters' hardest case. No case failed,
+so none was mended or added as a row. The offset is nominal (no mismatch), at 0.5, 1.5 and 2.5 V.
+
+=========================== ============== ============== ============== ==============
+Bench and figure            ss_cold,       ff_hot,        ss_cold,       ff_hot,
+                            VDDA 3.6 V     VDDA 3.0 V     85 C           -20 C
+=========================== ============== ============== ============== ==============
+taps, err_max_mv            1.786          1.785          1.786          1.785
+startup, time_us            0.039          0.216          0.296          0
+startup, ibias_ua           9.79           25.17          15.41          15.72
+vddl_off, excess_ua         -1.1e-5        1.7e-5         1.5e-5         -1.2e-5
+stability, worst pm_deg     90.4           89.2           94.8           84.7
+stability, lowest gain_db   115.6          107.8          112.2          117.5
+headroom, margin_mv         123.2          119.8          148.8          133.0
+offset, largest abs mV      0.150          0.085          0.086          0.118
+settle, rise_us / fall_us   2.87 / 3.59    1.25 / 1.31    2.29 / 2.40    1.49 / 1.65
+settle, over / under mV     0.000 / 0.000  0.002 / 0.000  0.000 / 0.000  1.82 / 0.000
+testmode, err_mv            0.005          0.008          0.018          0.160
+levels, err_max_mv          1.928          1.872          1.868          1.907
+levels, step_min_mv         1.499          1.499          1.499          1.498
+=========================== ============== ============== ============== ==============
+
+The level shifters' own delay at ss_cold and VDDA 3.6 V was read from a copy of the settle deck
+that signoff wrote, with d0, a0, a0b, s0, s0b and en saved at a 0.5 ns step and run in plain
+ngspice: the output on the pulled-down side switched 0.75 ns after d0 crossed VDDL/2, the other
+output 1.9 ns after, on both edges, and en stayed at VDDA.
 
 Channel benches
 ---------------

@@ -62,7 +62,7 @@ First review
      - VHIGH at 2.7 V with VDDA at 0 forward-biases the tap-63 pfet junction or back-powers VDDA.
      - minor
      - The datasheet states the power-up order (VHIGH and VLOW after VDDA, off before it).
-     - a bench recording I(VHIGH) with VDDA at 0, not built yet
+     - bench vhigh_unpowered at three corners (make records in CI), about 9 mA into VHIGH
    * - R7
      - A half-scale test-mode step under-reports. TEST entering from 0 V onto code 46 sees the
        largest tap resistance and needs about 70 us to reach 1 mV.
@@ -186,3 +186,65 @@ cards.
      - The model takes E(V) = Vout - Vin from a unity-gain sweep, which holds the offset and the
        gain error together, and the model bench prints the absolute difference.
      - row model_agreement, not built yet
+
+Review of the first cut
+-----------------------
+
+The first cut of the channel was read as at a design review: the netlists, an operating point
+of the buffer at every corner, and the settle, levels and stability waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Buffer devices with little saturation margin: XMf1 and XMf2 50 mV at ss_cold with 0.3 V
+       in, XMt under 100 mV at ss_cold and in triode at ff, 85 C and VDDA 3.0 V, XMd1 in triode
+       at ff_hot with 2.7 V in, and 81 dB of loop gain at ff, 85 C and VDDA 3.0 V.
+     - minor
+     - The buffer was resized and rebiased (pfet mirrors at three times the W/L per uA, wider
+       cascodes and output pair, retuned cascode bias resistors). Every device that must stay
+       saturated keeps 119 mV or more at the corners and crossings, and the loop gain is 108 dB
+       or more.
+     - row headroom of the project's own (min 100 mV, every corner), table in design_notes.rst
+   * - C2
+     - The 63 to 0 step dipped 214 mV under its final level at ff_hot, because out1 ran up
+       toward VDDA during the sink-limited fall and took 150 ns to come back.
+     - minor
+     - Cc raised from 6.05 to 8.45 pF, so out1 is held through the fall. The settle bench prints
+       overshoot_mv and undershoot_mv, both under 0.01 mV. Settling at ss_cold is 3.73 us
+       against 5 us.
+     - settle bench figures overshoot_mv and undershoot_mv, rows settle_rise and settle_fall
+   * - C3
+     - Codes 37 and 38 still moved by 1.1 and 1.5 mV in the last microsecond of their 2 us hold
+       at ss_cold.
+     - minor
+     - The tail-switch diode lagged the input where the handover begins. A 0.25 uA bleed keeps
+       it alive. A rerun with 6 us holds moves no level by more than 0.046 mV.
+     - levels at ss_cold with a 6 us hold, outside CI, recorded in design_notes.rst
+   * - C4
+     - The vddl_off bench read the same with a broken detector, because the latches power up
+       symmetric without mismatch.
+     - serious
+     - The bench starts every shifter with both latch nodes low, which selects every row unless
+       the detector holds the decoders off, and holds the mean excess VHIGH current of the first
+       microsecond. The planted fault detector_sense_on_vdda (sense device gate on VDDA) reads
+       3.8 to 5.2 uA against the 0.5 uA row.
+     - row vddl_off and its fault
+   * - C5
+     - test_pin read 0.013 mV at a slow cold crossing, which signoff refuses as misprinted.
+     - minor
+     - err_mv is in the testmode bench's as_printed, beside the startup and vddl_off figures
+       already there. The other figures held to a lone maximum (levels, taps, settle, supply,
+       noise) were compared with signoff's thresholds and sit far above them.
+     - row test_pin
+   * - C6
+     - The crossings were run for the bias and the interface only.
+     - minor
+     - Each block's shortest bench runs at four crossings through make crossings.
+     - crossing record in design_notes.rst
