@@ -24,38 +24,63 @@ supply VDDL through level shifters.
 
 ## Results
 
-Every figure below comes from one run of `make check` (`signoff run signoff/nikgam.toml`) on a
-clean clone, on 2026-12-24, and from the schematic netlists: no block is drawn yet, so the
-levels rows still run on the schematic string. Each figure is the worst over the corners tt
-(3.3 V, 27 C), ss_cold (3.0 V, -20 C, high resistors and capacitors) and ff_hot (3.6 V, 85 C,
-low resistors and capacitors), or over 30 fixed-seed mismatch samples at tt where the row says
-so. The CI run took 417 s on 8 cores.
+Every figure below comes from one clean-clone run of `.ci/run` (`make records`, then `make check`,
+which runs `signoff run` on signoff/nikgam.toml and signoff/string.toml) on commit e63c8e0, on
+2026-12-24. The string is simulated from its Magic layout, extracted with capacitance only, in
+every channel bench and in the taps bench. The buffer, bias, interface and switch array are
+simulated from their schematics. Each figure is the worst over the corners tt (3.3 V, 27 C),
+ss_cold (3.0 V, -20 C, high resistors and capacitors) and ff_hot (3.6 V, 85 C, low resistors
+and capacitors), or over 30 fixed-seed mismatch samples at tt where the row says so. The CI run
+took 296 s on 8 cores.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| levels_tt, largest abs(OUT - law) | 15 mV max | 1.905 mV | tt | met, schematic |
-| levels | 15 mV max | 1.955 mV | ff_hot | met, schematic string |
-| levels_mismatch | 15 mV max | 5.140 mV | tt, sample 21 | met, schematic string |
-| monotonic, smallest step | 0 mV min | 1.498 mV | ff_hot | met, schematic |
-| monotonic_mismatch | 0 mV min | 1.485 mV | tt, sample 25 | met, schematic |
-| tap_table, string alone | 4 mV max | 1.786 mV | ss_cold | met, schematic |
-| offset, mean +/- 3 sigma of 30 | +/-7 mV | 4.554 mV | tt, 0.5 V | met, schematic |
-| phase_margin, 5 inputs, 5 and 30 pF | 55 deg min | 66.3 deg | ff_hot, 30 pF, 1.5 V | met, schematic |
-| phase_margin_handover, 25 mV input sweep | 55 deg min | 64.0 deg | ff_hot, 30 pF | met, schematic |
-| settle_rise, code 0 to 63 | 5 us max | 2.14 us | ss_cold | met, schematic |
-| settle_fall, code 63 to 0 | 5 us max | 2.49 us | ss_cold | met, schematic |
-| test_pin, 100 us after the strobe | 1 mV max | 0.153 mV | tt | met, schematic |
-| supply_current, VDDA, string excluded | 220 uA max | 154.6 uA | tt | met, schematic |
-| startup time | 10 us max | 0.082 us | tt | met, schematic |
-| startup_current | 0.5 uA min | 9.61 uA | ss_cold | met, schematic |
-| vddl_off, excess VHIGH current | 0.5 uA max | 3.4e-5 uA | ss_cold | met, schematic |
-| noise at code 46 (stretch), on switches as 4kT Ron | 150 uV max | 63.9 uV | ss_cold | met, schematic .noise estimate |
-| model_agreement | 3 mV max | | | not built, pending |
-| logic_bench, logic_reset | 0 max | | | not built, pending |
-| flow_violations, flow_setup, flow_hold | 0 max, 0 ns min | | | not built, pending |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| levels_tt, largest abs(OUT - law) | 15 mV max | 1.881 mV | tt | extracted string, schematic blocks | met |
+| levels | 15 mV max | 1.907 mV | ff_hot | extracted string, schematic blocks | met |
+| levels_mismatch | 15 mV max | 3.386 mV | tt, sample 28 | extracted string, schematic blocks | met |
+| monotonic, smallest step | 0 mV min | 1.498 mV | ss_cold | extracted string, schematic blocks | met |
+| monotonic_mismatch | 0 mV min | 1.481 mV | tt, sample 26 | extracted string, schematic blocks | met |
+| tap_table, string alone | 4 mV max | 1.785 mV | ss_cold | extracted string | met |
+| offset, mean +/- 3 sigma of 30 | +/-7 mV | 4.607 mV | tt, 0.5 V | schematic buffer and bias | met |
+| phase_margin, 5 inputs, 5 and 30 pF | 55 deg min | 89.7 deg | ff_hot, 30 pF, 1.5 V | schematic buffer and bias | met |
+| phase_margin_handover, 25 mV input sweep | 55 deg min | 88.8 deg | ff_hot, 30 pF | schematic buffer and bias | met |
+| headroom, smallest Vds - Vdsat in the buffer | 100 mV min | 119.4 mV | ss_cold, 0.3 V | schematic buffer and bias | met |
+| settle_rise, code 0 to 63 | 5 us max | 2.99 us | ss_cold | extracted string, schematic blocks | met |
+| settle_fall, code 63 to 0 | 5 us max | 3.73 us | ss_cold | extracted string, schematic blocks | met |
+| test_pin, 100 us after the strobe | 1 mV max | 0.073 mV | tt | extracted string, schematic blocks | met |
+| supply_current, VDDA, string excluded | 220 uA max | 154.4 uA | tt | extracted string, schematic blocks | met |
+| startup time | 10 us max | 0.142 us | tt | schematic bias and buffer | met |
+| startup_current | 0.5 uA min | 9.61 uA | ss_cold | schematic bias and buffer | met |
+| vddl_off, mean excess VHIGH current of the first microsecond | 0.5 uA max | 5.6e-6 uA | ss_cold | extracted string, schematic blocks | met |
+| noise at code 46 (stretch), on switches as 4kT Ron | 150 uV max | 51.2 uV | tt | .noise estimate, extracted string, schematic blocks | met |
+| model_agreement | 3 mV max | | | | not built, pending |
+| logic_bench, logic_reset | 0 max | | | | not built, pending |
+| flow_violations, flow_setup, flow_hold | 0 max, 0 ns min | | | | not built, pending |
 
-The verdict of that run is SIGNOFF OPEN: every row that fails stands in signoff/pending, which
-also lists each part of the specification not built yet.
+The rows headroom, phase_margin_handover and vddl_off are the project's own, and tap_table is
+held a second time in signoff/string.toml, where it runs beside the string's DRC (KLayout and
+Magic), LVS and extraction. The settle bench also prints the largest excursion beyond the final
+level, under 0.001 mV on both edges at every corner in the same run. The verdict of the run is
+SIGNOFF OPEN for nikgam, where every row that fails stands in signoff/pending with each part of
+the specification not built yet, and SIGNOFF PASS for string. The planted faults were caught:
+xor_from_d4 (column XORs fed from d4) by levels_tt, detector_sense_on_vdda (the VDDL detector's
+sense gate on VDDA) by vddl_off, and tap_strap_entry_head (each tap strapped to the wrong head of
+its segment) by the string's LVS.
+
+### Records
+
+Figures that no row judges, made in the same CI run by `make records`:
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vhigh_unpowered, current into VHIGH with VDDA at 0 | 9.19 mA | 8.94 mA | 9.55 mA |
+| vhigh_unpowered, of which back out of the VDDA pin | 9.13 mA | 8.89 mA | 9.50 mA |
+| vhigh_unpowered, VHIGH current once VDDA is up | 10.0 uA | 9.0 uA | 11.3 uA |
+
+Each block's shortest bench was also run once at four crossings of the corner settings (slow
+and cold at VDDA 3.6 V, fast and hot at VDDA 3.0 V, slow at 85 C with high resistors, fast at
+-20 C with low resistors) by `make -j4 crossings`, outside CI. Every row held there, and
+doc/design_notes.rst records the figures.
 
 ## Ports
 
@@ -70,14 +95,16 @@ also lists each part of the specification not built yet.
 | test | output | 0.3 to 2.7 V | selected tap, unbuffered, while test_en is high |
 
 VHIGH and VLOW must come up after VDDA and go down before it, because VHIGH on an unpowered
-channel forward-biases the tap switches' pfet junctions. While VDDL is below about 1 V every
-row and column select and the test gate are held off.
+channel forward-biases the tap switches' pfet junctions. VHIGH at 2.7 V through 100 ohm then
+drives about 9 mA into the channel, nearly all of it out through the VDDA pin (record
+vhigh_unpowered). While VDDL is below about 1 V every row and column select and the test gate
+are held off.
 
 ## Blocks
 
 | Cell | File | Contents |
 |---|---|---|
-| nikgam_string | cells/nikgam_string.spice | 565 identical res_high_po units (2.85 x 4 um) in series and parallel groups, generated by scripts/gen_string.py |
+| nikgam_string | cells/nikgam_string.spice, build/layout/nikgam_string.mag | 565 identical res_high_po units (2.85 x 4 um) in series and parallel groups, typed out by scripts/gen_string.py and drawn by scripts/draw_string.py |
 | nikgam_switch | cells/nikgam_switch.spice | 64 tap gates, 8 column gates, two 3-to-8 decoders with enable, three column XORs, generated by scripts/gen_switch.py |
 | nikgam_buffer | cells/nikgam_buffer.spice | two-stage Miller amplifier, complementary input pairs with a tail current switch, folded cascode, class-A output, Cc with nulling resistor |
 | nikgam_bias | cells/nikgam_bias.spice | beta multiplier on res_high_po with a start-up that is off once running |
@@ -85,20 +112,61 @@ row and column select and the test gate are held off.
 | nikgam_channel | cells/nikgam_channel.spice | top that wires the five blocks |
 
 The benches are plain ngspice decks in benches/, each with a Python script that reads the
-vectors the deck writes and prints its figures. doc/design_review.rst holds the review of the
-plan and doc/design_notes.rst the failures met while building.
+vectors the deck writes and prints its figures. doc/design_review.rst holds the reviews of the
+plan and of the first cut, and doc/design_notes.rst the failures met while building.
+
+## String layout
+
+The string is drawn by scripts/draw_string.py, which takes its segment list from
+scripts/gen_string.py, so the layout and the netlist come from one tap table. The script types
+out a Magic script, and `make layout` runs it in batch and writes build/layout/nikgam_string.mag
+with the kit's unit cell beside it. Neither the GDS nor the .mag is committed.
+
+Every unit is the kit's res_high_po cell (w 2.85 um, l 4.0 um, 2.85 x 8.16 um with its heads)
+from the kit's own device generator. All units are placed in one orientation at a pitch of
+3.33 x 8.64 um, which keeps the generator's 0.48 um spacing in both directions. The 565 units
+fill 19 rows of 32 columns inside a ring of dummy units. Slots left empty at row ends also hold
+dummies, and every dummy has both heads tied to VLOW.
+
+The chain runs through the rows in alternate directions. Within a row, consecutive elements are
+joined alternately at their top and bottom heads. The units of a parallel group sit side by side
+with both heads joined, and a group never spans two rows. Each tap is strapped on metal2 from the
+head where its segment ends to the east edge, which faces the switch array, and is labelled
+there.
+
+| Port | Layer | Place |
+|---|---|---|
+| t1 to t62, vhigh | metal2 | east edge, one track each |
+| vlow | metal1 | east dummy bar |
+| vss | metal1 | substrate tap below the south-east corner, the body of every unit |
+
+| Figure | Value | Source |
+|---|---|---|
+| size | 114.1 x 183.2 um, 20,904 um2 | signoff nikgam_string.area_um2, CI run above |
+| schematic estimate | 13,140 um2 (565 units of 2.85 x 8.16 um, no pitch, ring or straps) | |
+| devices | 565 units and 149 dummies, each its own instance | extraction |
+| wiring capacitance | 1,365 fF in all, 3.6 to 22.6 fF per tap | extraction, capacitance only |
+
+![drawn string](doc/string_layout.png)
+
+doc/string_layout.png is made from the built layout by `$PYTHON_EXE scripts/plot_string.py` after
+`make layout`.
 
 ## Use
 
-The project needs ngspice, the sky130A PDK under $PDK_ROOT, Python 3 with numpy and pytest, and
-`signoff`, the sign-off command of the project, which judges every row of the specification
-over the corners and mismatch samples. The last line of `signoff run` is its verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+The project needs ngspice, Magic, the sky130A PDK under $PDK_ROOT, Python 3 with numpy and
+pytest, and `signoff`, the sign-off command of the project, which judges every row of the
+specification over the corners and mismatch samples and checks the drawn string with DRC, LVS
+and extraction. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+```
+make               # generate the netlists, draw the string and run the channel at tt, printing the 64 levels and their error
+make layout        # draw the string into build/layout
+make records       # the vhigh_unpowered record at tt, ss_cold and ff_hot
+make -j4 crossings # each block's shortest bench at the four crossings, into build/crossings.txt
+make check         # the whole check of CI: unit tests, then signoff run on every configuration in signoff/
+```
+
+`.ci/run` installs the Python packages, runs `make records` and `make check`, and prints
 signoff/pending.
-
-```
-make          # generate the netlists and run the channel at tt, printing the 64 levels and their error
-make check    # the whole check of CI: unit tests, then signoff run on every configuration in signoff/
-```
-
-`.ci/run` installs the Python packages, runs `make check` and prints signoff/pending.
