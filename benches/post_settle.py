@@ -13,12 +13,17 @@ BAND = 2e-3
 GUARD = 1e-6
 
 
+def after_edge(time, out, edge, end):
+    """Time and out from edge to end, the hold of the new code."""
+    window = (time >= edge) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise DataError("no samples after the edge")
+    return time[window], out[window]
+
+
 def settling_time(time, out, edge, end):
     """Seconds from edge until out last leaves the band around its value at end."""
-    window = (time >= edge) & (time <= end)
-    span_time, span_out = time[window], out[window]
-    if len(span_time) < 2:
-        raise DataError("no samples after the edge")
+    span_time, span_out = after_edge(time, out, edge, end)
     final = span_out[-1]
     outside = np.flatnonzero(np.abs(span_out - final) > BAND)
     if len(outside) == 0:
@@ -34,10 +39,7 @@ def settling_time(time, out, edge, end):
 
 def excursion(time, out, edge, end, direction):
     """Largest excursion of out beyond its value at end, after edge, in the given direction (+1 or -1); 0 if none."""
-    window = (time >= edge) & (time <= end)
-    span_out = out[window]
-    if len(span_out) < 2:
-        raise DataError("no samples after the edge")
+    _, span_out = after_edge(time, out, edge, end)
     return max(0.0, float(np.max(direction * (span_out - span_out[-1]))))
 
 
@@ -57,29 +59,15 @@ def step_spans(table):
     return found
 
 
-def step_times(table):
-    time = column(table, "time")
-    out = column(table, "v(out)")
-    spans = step_spans(table)
-    return settling_time(time, out, *spans[(0, 63)]), settling_time(time, out, *spans[(63, 0)])
-
-
-def step_excursions(table):
-    """Overshoot after the rising step and undershoot after the falling step, both positive, in volts."""
-    time = column(table, "time")
-    out = column(table, "v(out)")
-    spans = step_spans(table)
-    return excursion(time, out, *spans[(0, 63)], 1), excursion(time, out, *spans[(63, 0)], -1)
-
-
 def measure(directory):
     table = read_table(os.path.join(directory, "settle.txt"))
-    rise, fall = step_times(table)
-    overshoot, undershoot = step_excursions(table)
-    emit("rise_us", rise * 1e6)
-    emit("fall_us", fall * 1e6)
-    emit("overshoot_mv", overshoot * 1e3)
-    emit("undershoot_mv", undershoot * 1e3)
+    time = column(table, "time")
+    out = column(table, "v(out)")
+    spans = step_spans(table)
+    emit("rise_us", settling_time(time, out, *spans[(0, 63)]) * 1e6)
+    emit("fall_us", settling_time(time, out, *spans[(63, 0)]) * 1e6)
+    emit("overshoot_mv", excursion(time, out, *spans[(0, 63)], 1) * 1e3)
+    emit("undershoot_mv", excursion(time, out, *spans[(63, 0)], -1) * 1e3)
 
 
 if __name__ == "__main__":
