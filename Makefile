@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/nikgam_string.spice cells/nikgam_switch.spice
 
-.PHONY: all views layout netlists test levels crossings records check clean
+.PHONY: all views layout netlists test levels crossings records check plots clean
 
 all: views levels
 
@@ -31,6 +31,11 @@ build/layout/nikgam_string.mag: scripts/draw_string.py scripts/gen_string.py
 netlists:
 	$(PYTHON) scripts/gen_string.py cells/nikgam_string.spice
 	$(PYTHON) scripts/gen_switch.py cells/nikgam_switch.spice
+
+# datasheet figures from the last signoff run (needs matplotlib)
+plots: layout
+	$(PYTHON) scripts/plot_datasheet.py --run build/signoff/nikgam --out doc
+	$(PYTHON) scripts/plot_string.py build/layout/nikgam_string.gds doc/string_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -29,6 +29,13 @@ ac dec 20 1 1meg
 wrdata noise_ac.txt v(out)
 
 noise v(out) vhigh_source dec 20 1 1meg 1
+setplot noise1
+let density_out = onoise_spectrum
+let density_tap_n = onoise.m.xdut.xswitch.xtap46.xn.msky130_fd_pr__nfet_g5v0d10v5
+let density_tap_p = onoise.m.xdut.xswitch.xtap46.xp.msky130_fd_pr__pfet_g5v0d10v5
+let density_column_n = onoise.m.xdut.xswitch.xcolumn1.xn.msky130_fd_pr__nfet_g5v0d10v5
+let density_column_p = onoise.m.xdut.xswitch.xcolumn1.xp.msky130_fd_pr__pfet_g5v0d10v5
+wrdata noise_density.txt density_out density_tap_n density_tap_p density_column_n density_column_p
 setplot noise2
 let noise_out = onoise_total
 let noise_tap_n = onoise_total.m.xdut.xswitch.xtap46.xn.msky130_fd_pr__nfet_g5v0d10v5

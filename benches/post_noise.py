@@ -37,6 +37,15 @@ def output_noise(total, switches, resistance, bandwidth, kelvin):
     return float(np.sqrt(rest + 4 * BOLTZMANN * kelvin * resistance * bandwidth))
 
 
+def output_density(spectrum, switches, resistance, response, kelvin):
+    """OUT noise density with the same replacement, frequency by frequency, for the datasheet plot."""
+    gain = np.abs(response) / np.abs(response[0])
+    rest = np.asarray(spectrum) ** 2 - sum(np.asarray(value) ** 2 for value in switches)
+    if np.any(rest < 0):
+        raise DataError("switch densities exceed the total")
+    return np.sqrt(rest + 4 * BOLTZMANN * kelvin * resistance * gain ** 2)
+
+
 def measure(directory):
     temperature = os.environ.get("SIGNOFF_TEMP")
     if temperature is None:

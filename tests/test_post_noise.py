@@ -35,6 +35,21 @@ def test_switches_above_total_fail():
         post_noise.output_noise(1e-6, [2e-6, 0, 0, 0], 1000, 1e6, 300)
 
 
+def test_density_replaces_switches_and_follows_the_path():
+    kelvin = 300.0
+    thermal = 4 * post_noise.BOLTZMANN * kelvin * 3000
+    response = np.array([0.5, 0.25])
+    density = post_noise.output_density(np.array([10e-9, 10e-9]), [np.array([6e-9, 8e-9])], 3000,
+                                        response, kelvin)
+    assert density[0] == pytest.approx(np.sqrt(64e-18 + thermal))
+    assert density[1] == pytest.approx(np.sqrt(36e-18 + thermal / 4))
+
+
+def test_density_switches_above_total_fail():
+    with pytest.raises(DataError):
+        post_noise.output_density(np.array([1e-9]), [np.array([2e-9])], 1000, np.array([1.0]), 300)
+
+
 def files(path, total=60e-6):
     write(path, "noise_switch.txt", {"vdd_source": np.array([3.3]), "tap_n": np.array([1e-3]),
                                      "tap_p": np.array([1e-3]), "column_n": np.array([1e-3]),
