@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from spicedata import DataError, column, emit, main, read_table
+from spicedata import DataError, column, emit, main, mean_over, read_table
 
 LATCHES = [f"s{bit}" for bit in range(6)] + ["st"]
 START_LOW = 0.1
@@ -32,14 +32,6 @@ def excess_current(table):
     # a source's current reads negative while it delivers
     excess = column(table, "i(vhigh_lone)") - column(table, "i(vhigh_source)")
     return mean_over(time, excess, 0.0, START), float(np.max(excess)), mean_over(time, excess, time[-1] - TAIL, time[-1])
-
-
-def mean_over(time, wave, begin, end):
-    """Time average of a sampled wave between begin and end, so uneven time steps weigh by their length."""
-    inside = (time > begin) & (time < end)
-    points = np.concatenate(([begin], time[inside], [end]))
-    values = np.interp(points, time, wave)
-    return float(np.sum(np.diff(points) * (values[1:] + values[:-1])) / 2 / (end - begin))
 
 
 def measure(directory):

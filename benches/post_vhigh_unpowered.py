@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from spicedata import DataError, column, emit, main, ramp_reached, read_table
+from spicedata import DataError, column, emit, main, mean_over, ramp_reached, read_table
 
 HOLD = 2e-6
 
@@ -19,6 +19,8 @@ def currents(table):
     start = time[np.argmax(supply > 1e-6 * final)]
     off = (time >= start - HOLD) & (time < start)
     on = time >= time[-1] - HOLD
+    before = (start - HOLD, start)
+    after = (time[-1] - HOLD, time[-1])
     if start < 2 * HOLD or np.count_nonzero(off) < 2:
         raise DataError(f"vdda held at 0 for only {start:.3g} s")
     if time[-1] - reached < 2 * HOLD or np.count_nonzero(on) < 2:
@@ -29,7 +31,8 @@ def currents(table):
     # a source's current reads negative while it delivers
     into_high = -column(table, "i(vhigh_source)")
     out_of_vdda = column(table, "i(vsupply)")
-    return float(np.mean(into_high[off])), float(np.mean(out_of_vdda[off])), float(np.mean(into_high[on]))
+    return (mean_over(time, into_high, *before), mean_over(time, out_of_vdda, *before),
+            mean_over(time, into_high, *after))
 
 
 def measure(directory):

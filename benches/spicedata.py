@@ -62,6 +62,14 @@ def ramp_reached(time, supply):
     return time[np.argmax(supply >= final * (1 - 1e-6))]
 
 
+def mean_over(time, wave, begin, end):
+    """Time average of a sampled wave between begin and end, so uneven time steps weigh by their length."""
+    inside = (time > begin) & (time < end)
+    points = np.concatenate(([begin], time[inside], [end]))
+    values = np.interp(points, time, wave)
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1])) / 2 / (end - begin))
+
+
 def run_dir():
     directory = os.environ.get("SIGNOFF_DIR", ".")
     if not os.path.isdir(directory):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from spicedata import DataError, read_table
+from spicedata import DataError, mean_over, read_table
 
 
 def write(tmp_path, text):
@@ -33,3 +33,11 @@ def test_garbled_fails(tmp_path, text):
 def test_missing_file(tmp_path):
     with pytest.raises(DataError):
         read_table(str(tmp_path / "absent.txt"))
+
+
+def test_mean_over_weighs_uneven_steps():
+    time = np.array([0.0, 1.0, 1.1, 1.2, 4.0])
+    wave = np.array([0.0, 0.0, 10.0, 10.0, 10.0])
+    # ramp from 0 to 10 over 1.0..1.1, then flat: area 0.5 + 29
+    assert mean_over(time, wave, 0.0, 4.0) == pytest.approx(29.5 / 4)
+    assert mean_over(time, wave, 2.0, 4.0) == pytest.approx(10.0)
