@@ -243,3 +243,19 @@ Gate cells defined twice
    them twice, once from the cell copy that signoff supplies and once from the deck's include,
    and ngspice warned of each redefinition. They now sit inside the nikgam_switch subcircuit
    and leave with it.
+
+Scan bench
+----------
+
+Bridge thresholds
+   An adc_bridge passes a level between in_low and in_high as unknown, and Verilog counts both
+   0 to x and x to 1 as rising edges, so a split threshold could clock the sequencer twice on
+   one 2 ns edge. The scan deck sets both thresholds at VDDL/2, so every edge is one transition.
+   The clocked run at tt read exactly three strobes, 128 us apart (5.503, 133.503 and
+   261.503 us).
+
+Open tap switch
+   The planted fault open_tap1_nmos ties the gate of tap 1's nfet to vss. Run by hand at tt
+   (``signoff sim signoff/nikgam.toml scan --corner tt --samples 0`` on a patched copy), the
+   pfet alone pulls sel down only until its gate drive runs out, and TEST read 898 mV above
+   tap 1 at the read after code 63, against 0.1 uV for the healthy channel.

@@ -118,7 +118,7 @@ Second review
      - serious
      - The sequencer scans in the order 0, 63, 1, 62 and so on to 31, 32, so that a floating node
        holds a clearly wrong level. A test case with one low tap switch open must be caught.
-     - sequencer bench, not built yet
+     - row scan (bench scan at every corner) and its fault open_tap1_nmos
    * - S2
      - In strong inversion the two pairs at the tail handover give 1.41 times the gm of one pair,
        so the phase margin can dip between the five input levels of the phase margin row.
