@@ -1,6 +1,7 @@
 """rise_us and fall_us: from the code edge until OUT stays within 2 mV of its final level.
 overshoot_mv and undershoot_mv: the largest excursion of OUT beyond its final level after the rising
-and the falling step."""
+and the falling step. rise_kick_mv and fall_kick_mv: the largest move of OUT against the step, from its
+level at the edge, while the decoders settle; no row reads them, the datasheet does."""
 
 import os
 
@@ -43,6 +44,12 @@ def excursion(time, out, edge, end, direction):
     return max(0.0, float(np.max(direction * (span_out - span_out[-1]))))
 
 
+def kick(time, out, edge, end, direction):
+    """Largest move of out against direction (+1 or -1) from its value at edge, before end; 0 if none."""
+    _, span_out = after_edge(time, out, edge, end)
+    return max(0.0, float(np.max(-direction * (span_out - span_out[0]))))
+
+
 def step_spans(table):
     """{(0, 63): (start, end), (63, 0): (start, end)} of the two full-scale steps."""
     time = column(table, "time")
@@ -68,6 +75,8 @@ def measure(directory):
     emit("fall_us", settling_time(time, out, *spans[(63, 0)]) * 1e6)
     emit("overshoot_mv", excursion(time, out, *spans[(0, 63)], 1) * 1e3)
     emit("undershoot_mv", excursion(time, out, *spans[(63, 0)], -1) * 1e3)
+    emit("rise_kick_mv", kick(time, out, *spans[(0, 63)], 1) * 1e3)
+    emit("fall_kick_mv", kick(time, out, *spans[(63, 0)], -1) * 1e3)
 
 
 if __name__ == "__main__":

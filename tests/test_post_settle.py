@@ -85,3 +85,45 @@ def test_excursion_sign(tmp_path, capsys):
     overshoot, undershoot = excursions(tmp_path, capsys, -0.1, -0.1)
     assert overshoot == pytest.approx(0, abs=0.5)
     assert undershoot == pytest.approx(0, abs=0.5)
+
+
+def kicked_steps(rise_kick, fall_kick, hold=10e-6, step=5e-9, delay=0.5e-6):
+    """Code 0, 63, 0; OUT first moves the wrong way by a triangle of the given height, then steps."""
+    time = np.arange(int(3 * hold / step)) * step
+    code = np.asarray((0, 63, 0))[np.minimum((time / hold).astype(int), 2)]
+    out = np.full_like(time, 0.3)
+    for index, (height, direction) in enumerate(((rise_kick, 1), (fall_kick, -1)), start=1):
+        begin = 0.3 if direction > 0 else 2.7
+        target = 2.7 if direction > 0 else 0.3
+        elapsed = time - index * hold
+        inside = (elapsed >= 0) & (time < (index + 1) * hold)
+        triangle = height * np.clip(1 - np.abs(elapsed - delay / 2) / (delay / 2), 0, None)
+        step_part = np.where(elapsed > delay, (target - begin) * (1 - np.exp(-(elapsed - delay) / 0.2e-6)), 0)
+        out[inside] = (begin - direction * triangle + step_part)[inside]
+    return time, code, out
+
+
+def kicks(tmp_path, capsys, rise_kick, fall_kick):
+    write(tmp_path, "settle.txt", channel_columns(*kicked_steps(rise_kick, fall_kick)))
+    post_settle.measure(str(tmp_path))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    return float(figures["rise_kick_mv"]), float(figures["fall_kick_mv"])
+
+
+def test_kick_known_answer(tmp_path, capsys):
+    rise, fall = kicks(tmp_path, capsys, 0.005, 0.06)
+    assert rise == pytest.approx(5, abs=0.2)
+    assert fall == pytest.approx(60, abs=0.5)
+
+
+def test_kick_edges_not_swapped(tmp_path, capsys):
+    rise, fall = kicks(tmp_path, capsys, 0.06, 0.005)
+    assert rise == pytest.approx(60, abs=0.5)
+    assert fall == pytest.approx(5, abs=0.2)
+
+
+def test_kick_sign(tmp_path, capsys):
+    # a move in the direction of the step is no kick
+    rise, fall = kicks(tmp_path, capsys, -0.05, -0.05)
+    assert rise == pytest.approx(0, abs=0.01)
+    assert fall == pytest.approx(0, abs=0.01)
