@@ -22,8 +22,11 @@ module nikgam_seq #(
   logic [5:0]             scan_code;
 
   // test_mode low clears every register at once and release waits for the clock,
-  // so a stopped clock or a dip shorter than a clock still restarts the scan at code 0
-  wire clear_n = rst_n & test_mode;
+  // so a stopped clock or a dip shorter than a clock still restarts the scan at code 0.
+  // always_comb, not a continuous assignment, gives a clear that is already asserted at
+  // time zero an edge in simulation, which an asynchronous clear needs to take effect
+  logic clear_n;
+  always_comb clear_n = rst_n & test_mode;
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
