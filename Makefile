@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/nikgam_string.spice cells/nikgam_switch.spice
 
-.PHONY: all views layout netlists test levels crossings records check clean
+.PHONY: all views layout netlists test levels logic flow crossings records check clean
 
 all: views levels
 
@@ -39,6 +39,13 @@ levels: views layout
 	signoff sim signoff/nikgam.toml levels --corner tt --samples 0
 	@echo "code  error/mV"
 	@cat build/signoff/nikgam.sim.levels/spec/levels/tt/levels_error.txt
+
+# sequencer testbench and reset test in Icarus, then the stock OpenROAD flow
+logic:
+	sh scripts/logic.sh
+
+flow:
+	$(PYTHON) scripts/flow.py
 
 # each block's shortest bench once at the crossings of the corners, outside CI (make -j4 crossings)
 CROSSINGS := ss_cold:vdd=3.6 ff_hot:vdd=3.0 ss_cold:temp=85 ff_hot:temp=-20
