@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/nikgam_string.spice cells/nikgam_switch.spice
 
-.PHONY: all views layout netlists test levels logic flow crossings records check clean
+.PHONY: all views layout netlists test levels logic flow logic_netlist crossings records check clean
 
 all: views levels
 
@@ -46,6 +46,10 @@ logic:
 
 flow:
 	$(PYTHON) scripts/flow.py
+
+# both benches again on the routed netlist of the last make flow
+logic_netlist:
+	NETLIST=build/flow/results/sky130hd/nikgam_seq/base/6_final.v sh scripts/logic.sh
 
 # each block's shortest bench once at the crossings of the corners, outside CI (make -j4 crossings)
 CROSSINGS := ss_cold:vdd=3.6 ff_hot:vdd=3.0 ss_cold:temp=85 ff_hot:temp=-20

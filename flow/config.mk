@@ -9,7 +9,8 @@ export VERILOG_FILES = $(FLOW_DIR)../rtl/nikgam_seq.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)nikgam_seq.sdc
 
-# repair and report at both ends of the logic supply and temperature range
+# ends of the logic supply, 1.62 to 1.98 V over -20 to 85 C, by the kit's nearest
+# libraries (1.60 V at 100 C, 1.95 V at -40 C)
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib

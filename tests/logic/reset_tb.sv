@@ -27,14 +27,14 @@ module reset_tb;
   int samples = 0;
 
   for (genvar index = 0; index < CASES - 1; index++) begin : duts
-    nikgam_seq #(.HOLD(HOLD)) dut (
+    nikgam_seq dut (
       .clk(clk[index]), .rst_n(rst_n[index]), .test_mode(test_mode[index]),
       .code_in(code_in[index]), .code(code[index]), .test_en(test_en[index]),
       .strobe(strobe[index]), .done(done[index])
     );
   end
 
-  nikgam_seq #(.HOLD(HOLD)) quiet_dut (
+  nikgam_seq quiet_dut (
     .clk(quiet_clk), .rst_n(quiet_rst_n), .test_mode(quiet_test_mode),
     .code_in(quiet_code_in), .code(code[CASES-1]), .test_en(test_en[CASES-1]),
     .strobe(strobe[CASES-1]), .done(done[CASES-1])

@@ -19,7 +19,7 @@ module seq_tb;
   int failures = 0;
   int checks = 0;
 
-  nikgam_seq #(.HOLD(HOLD)) dut (
+  nikgam_seq dut (
     .clk(clk), .rst_n(rst_n), .test_mode(test_mode), .code_in(code_in),
     .code(code), .test_en(test_en), .strobe(strobe), .done(done)
   );
