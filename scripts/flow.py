@@ -4,6 +4,7 @@
 import json
 import math
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -13,6 +14,10 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGN = "nikgam_seq"
 PLATFORM = "sky130hd"
+
+PERIOD_NS = 20.0
+DERATES = {"early": 0.95, "late": 1.05}
+CORNERS = {"slow", "fast"}
 
 # a slack this large means that no path was timed
 SLACK_LIMIT_NS = 1000.0
@@ -40,7 +45,38 @@ def read_metrics(path, keys):
     return values
 
 
-def read_figures(log_dir):
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise FlowError(f"{path}: {error}") from error
+
+
+def check_conditions(log_dir, sdc_path):
+    """The final report must time both corners on extracted parasitics, at the period and derates."""
+    report = read_text(os.path.join(log_dir, "6_report.log"))
+    corners = set(re.findall(r"^read_liberty -corner (\S+) ", report, re.MULTILINE))
+    if corners != CORNERS:
+        raise FlowError(f"final report loaded corners {sorted(corners)}, not {sorted(CORNERS)}")
+    if "RCX-0045" not in report:
+        raise FlowError("final report ran without extracted parasitics")
+
+    sdc = read_text(sdc_path)
+    try:
+        periods = [float(value) for value in re.findall(r"^create_clock .*-period (\S+)", sdc, re.MULTILINE)]
+        derates = {kind: float(value) for kind, value in
+                   re.findall(r"^set_timing_derate -(early|late) (\S+)\s*$", sdc, re.MULTILINE)}
+    except ValueError as error:
+        raise FlowError(f"{sdc_path}: {error}") from error
+    if periods != [PERIOD_NS]:
+        raise FlowError(f"{sdc_path}: clock periods {periods}, not [{PERIOD_NS}]")
+    if derates != DERATES:
+        raise FlowError(f"{sdc_path}: derates {derates}, not {DERATES}")
+
+
+def read_figures(log_dir, sdc_path):
+    check_conditions(log_dir, sdc_path)
     route = read_metrics(os.path.join(log_dir, "5_2_route.json"),
                          ["detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets"])
     finish = read_metrics(os.path.join(log_dir, "6_report.json"),
@@ -91,7 +127,8 @@ def main():
     work = os.path.join(os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build")), "flow")
     try:
         wall, cpu = run_flow(os.path.abspath(work))
-        figures = read_figures(os.path.join(work, "logs", PLATFORM, DESIGN, "base"))
+        figures = read_figures(os.path.join(work, "logs", PLATFORM, DESIGN, "base"),
+                               os.path.join(work, "results", PLATFORM, DESIGN, "base", "6_final.sdc"))
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
