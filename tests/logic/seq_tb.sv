@@ -174,7 +174,7 @@ module seq_tb;
     foreach (hold_lengths[n])
       if (hold_lengths[n] != HOLD) begin
         failures++;
-        $display("mismatch %s: code %0d held %0d clocks", label, n, hold_lengths[n]);
+        $display("mismatch %s: step %0d held %0d clocks", label, n, hold_lengths[n]);
       end
     if (done_at_clock < 0) begin
       failures++;
