@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/nikgam_string.spice cells/nikgam_switch.spice
 
-.PHONY: all views layout netlists test levels scan crossings records check plots clean
+.PHONY: all views layout netlists test levels scan logic flow logic_netlist crossings records check plots clean
 
 all: views levels
 
@@ -49,6 +49,17 @@ levels: views layout
 scan: views layout
 	signoff sim signoff/nikgam.toml scan --corner tt --samples 0
 	@cat build/signoff/nikgam.sim.scan/spec/scan/tt/post.log
+
+# sequencer testbench and reset test in Icarus, then the stock OpenROAD flow
+logic:
+	sh scripts/logic.sh
+
+flow:
+	$(PYTHON) scripts/flow.py
+
+# both benches again on the routed netlist of the last make flow
+logic_netlist:
+	NETLIST=build/flow/results/sky130hd/nikgam_seq/base/6_final.v sh scripts/logic.sh
 
 # each block's shortest bench once at the crossings of the corners, outside CI (make -j4 crossings)
 CROSSINGS := ss_cold:vdd=3.6 ff_hot:vdd=3.0 ss_cold:temp=85 ff_hot:temp=-20
