@@ -1,0 +1,224 @@
+Nikgam gamma display DAC channel
+================================
+
+Nikgam is one channel of a display data driver in SKY130. A 6-bit pixel code selects one of 64
+taps of a resistor string whose levels follow a gamma of 2.2 between VLOW and VHIGH, and a
+unity-gain buffer drives the selected level onto a 30 pF data line. The string is folded into
+eight rows of eight taps that run in alternate directions, so one 3-to-8 column decoder serves
+every row once the column code is inverted on odd rows. The analog domain runs from VDDA on
+g5v0d10v5 devices, and the code arrives from the logic supply VDDL through level shifters. A
+test switch puts the selected tap on TEST, and the sequencer nikgam_seq lets a production tester
+step through all 64 codes.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 18 56
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - vdda, vss
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply and ground
+   * - vddl
+     - supply
+     - 1.62 to 1.98 V
+     - logic supply of the level-shifter inputs
+   * - vhigh, vlow
+     - input
+     - 2.7 V, 0.3 V
+     - string ends, driven from sources of about 100 ohm
+   * - d0 to d5
+     - input
+     - VDDL logic
+     - pixel code, d5 is the MSB
+   * - test_en
+     - input
+     - VDDL logic
+     - connects the selected tap to TEST
+   * - out
+     - output
+     - 0.3 to 2.7 V
+     - buffered level into the data line, 30 pF
+   * - test
+     - output
+     - 0.3 to 2.7 V
+     - selected tap, unbuffered, while test_en is high, 100 pF tester load
+
+The channel is characterised from -20 to 85 C.
+
+Transfer law
+------------
+
+Level k (k = 0 to 63) is
+
+.. math::
+
+   V_k = V_{LOW} + (V_{HIGH} - V_{LOW}) \left(\frac{k}{63}\right)^{2.2}
+
+with VLOW and VHIGH taken at the pins. With 0.3 and 2.7 V the span is 2.4 V, and the law's step
+grows from 0.26 mV at code 1 to 83 mV at code 63. Below code 5 each step is one smallest string
+segment of 1.5 mV, so the bottom levels sit at most 1.8 mV above the law and no two codes share a
+level. The string is made of 565 identical res_high_po units (2.85 x 4 um) in series and parallel
+groups, so its ratios follow the unit count and not the sheet resistance. It draws about 10 uA
+from VHIGH to VLOW.
+
+Operation
+---------
+
+The code on d5:d0 selects a row (d5:d3) and a column (d2:d0, inverted when d3 is high), and the
+selected tap drives the buffer input through one tap gate and one column gate. OUT settles within
+2 mV of its new level in under 5 us for any code change into 30 pF. The buffer has a
+complementary input pair with a tail current switch, so its bandwidth and slew rate stay flat
+over the whole 0.3 to 2.7 V range.
+
+While test_en is high, a transmission gate joins the buffer input node to TEST as well. TEST is
+the tap itself, unbuffered, so a tester sees string and switch faults directly. TEST must be
+loaded only by the tester, because its 100 pF is charged through the string's own resistance.
+While VDDL is below about 1 V, a VDDL-present detector holds every row and column select and the
+test gate off, so an unpowered logic supply cannot join VLOW to VHIGH through the switch array.
+
+Electrical characteristics
+--------------------------
+
+RESULTS
+
+Power-up order
+--------------
+
+VHIGH and VLOW must come up after VDDA, and go down before it. VHIGH on an unpowered channel
+forward-biases the junctions of the tap switches' pfets into their n-wells, which sit on VDDA.
+With VDDA at 0 and VHIGH at 2.7 V through 100 ohm, the vhigh_unpowered bench reads RECORD_VHIGH
+into VHIGH, nearly all of it out through the VDDA pin, so the string's supply would power the
+analog domain of every channel that shares it. VDDL can come up in either order with VDDA,
+because the VDDL-present detector keeps the switch array off until VDDL passes about 1 V.
+
+Code-change glitch
+------------------
+
+A code change that crosses a row, or changes d3 and so the column inversion, can select a
+distant tap for a few nanoseconds while the decoders settle. OUT then moves briefly against the
+direction of the step before it settles. The levels bench prints the largest such move over its
+63 single-code steps (glitch_mv), and GLITCH_TEXT. On the full-scale fall from 63 to 0, OUT first
+rises by FALL_KICK before it slews down. Every such excursion is inside the 5 us settling window
+that the settle rows hold, so a panel that samples the data line at the end of its line time
+does not see it.
+
+Test mode
+---------
+
+nikgam_seq sits in the VDDL domain between the display controller and the channel's code inputs.
+
+The sequencer is a small synchronous block for the sky130hd standard cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - tester clock, 1 MHz during a scan, stopped in normal operation
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - test_mode
+     - input
+     - held high by the tester for the whole scan
+   * - code_in[5:0]
+     - input
+     - pixel code from the display controller
+   * - code[5:0]
+     - output
+     - to d5:d0 of the channel
+   * - test_en
+     - output
+     - to test_en of the channel
+   * - strobe
+     - output
+     - high for the first clock of each code
+   * - done
+     - output
+     - high after the last code's hold, until test_mode falls
+
+While test_mode is low, code follows code_in and test_en is low through gates alone, whatever
+the clock and register states. A display whose tester clock never runs therefore passes its
+pixel codes from power-up, before any reset. test_mode low also clears the synchroniser, the
+scan index, the hold counter, strobe and done asynchronously, and they are released on the
+clock, so a tester that stops its clock right after lowering test_mode, or a test_mode dip
+shorter than a clock, still restarts the next scan at code 0.
+
+test_mode passes through two flops into the clock domain. On the second rising clock edge after
+test_mode rises, test_en goes high, code 0 is applied and strobe is high for one clock. The scan
+index then steps every 128 clocks (HOLD), and index i selects code i/2 for even i and
+63 - (i - 1)/2 for odd i, so the codes run 0, 63, 1, 62 and so on to 31, 32. After code 32 has
+been held for 128 clocks, done rises and code 32 stays applied with test_en high until test_mode
+falls. At 1 MHz a scan takes 8,192 clocks, 8.2 ms.
+
+Test procedure
+~~~~~~~~~~~~~~
+
+1. Power VDDA first, then VHIGH and VLOW. VDDL may come up at any point. Hold rst_n high.
+2. Load TEST with the tester's input and no more than 100 pF. Measure VLOW and VHIGH at the
+   pins.
+3. Raise test_mode and run clk at 1 MHz. Count the rising edges of strobe.
+4. Read TEST 100 us after each rising edge of strobe. The n-th read belongs to the n-th code of
+   the order 0, 63, 1, 62 ... 31, 32.
+5. Pass the part if every read lies within 5 mV of the law level of its code at the measured
+   pins. The window is the 4 mV of the tap table plus the 1 mV that TEST may still lie from its
+   tap at the read (row test_pin).
+6. Lower test_mode once done is high. The channel returns to code_in at once.
+
+The order of the scan is what exposes an open tap switch. With one switch open, the buffer input
+and TEST float and keep the level of the previous code. In the scan order the previous code is
+never a neighbour: successive codes lie at least 36 mV apart (31 to 32), and 61 of the 63 steps
+exceed 100 mV, so the read falls far outside the 5 mV window. In a plain upward scan the previous
+level would lie within 1.5 to 3.5 mV of the law up to code 5 and pass. The scan bench runs the
+sequencer's RTL inside the channel simulation through ngspice's d_cosim (Icarus), at 1 MHz with
+HOLD 128 and 100 pF on TEST, over the first three codes 0, 63 and 1, and holds the largest
+|TEST - tap| at the reads to 1 mV (row scan). With the nfet of tap 1's switch held off (planted
+fault open_tap1_nmos), TEST read 898 mV above tap 1 at tt after code 63, because the pfet alone
+stops conducting well above a level that low.
+
+Model
+-----
+
+MODEL
+
+Figures
+-------
+
+The figures are drawn by ``make plots`` (scripts/plot_datasheet.py and scripts/plot_string.py)
+from the run folders of the last ``signoff run signoff/nikgam.toml`` and from the built layout.
+The script refuses a run whose inputs differ from the checkout, and each figure names the run
+and commit below its axes.
+
+.. figure:: levels.png
+
+   The 64 levels and their error against the law at each corner (bench levels, 30 pF, 2 us per
+   code, extracted string).
+
+.. figure:: settle.png
+
+   Full-scale settling, code 0 to 63 and back, at each corner (bench settle, 30 pF). The lower
+   panels show |OUT - final| against the 2 mV band.
+
+.. figure:: loop_gain.png
+
+   Loop gain and phase of the buffer at 1.5 V input with 5 and 30 pF at each corner (bench
+   stability, schematic).
+
+.. figure:: noise.png
+
+   Output noise density at code 46 (bench noise, .noise with the on switches as 4kT Ron).
+
+.. figure:: string_layout.png
+
+   The drawn string, 114.1 x 183.2 um, with its ring of dummy units.
