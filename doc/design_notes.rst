@@ -259,3 +259,30 @@ Open tap switch
    (``signoff sim signoff/nikgam.toml scan --corner tt --samples 0`` on a patched copy), the
    pfet alone pulls sel down only until its gate drive runs out, and TEST read 898 mV above
    tap 1 at the read after code 63, against 0.1 uV for the healthy channel.
+
+Sequencer
+---------
+
+Clear held from time zero
+   The first sequencer drove the asynchronous clear from a continuous assignment of
+   rst_n & test_mode. With both inputs low from time zero, Icarus gave the clear no falling edge,
+   so the registers stayed unknown until the first release. The logic bench read 65 failures
+   and the reset test 521 unknown outputs. The clear is now driven by always_comb, which is
+   evaluated once at time zero (IEEE 1800-2017, section 9.2.2.2), and both benches read 0.
+
+One clear, not two
+   The flow's SystemVerilog front end (read_slang in Yosys) refuses a flip-flop with two
+   asynchronous edges, so rst_n and test_mode are combined into one clear ahead of the
+   registers instead of each having its own edge in the sensitivity list.
+
+Timing of a scan
+   After test_mode rises, the synchroniser raises test_en and puts code 0 out on the second
+   rising clock edge, with the first strobe on the same edge. Each code then holds for 128
+   edges, and done rises on edge 8194. The flow bench times the sequencer at 20 ns, with rst_n
+   and test_mode held to half a period by set_max_delay, so the setup slack is set by that
+   bound and not by the clock.
+
+Library corners
+   The kit has no sky130_fd_sc_hd Liberty at the ends of the logic supply (1.62 and 1.98 V over
+   -20 to 85 C), so the flow uses the nearest ones, ss_100C_1v60 for slow and ff_n40C_1v95 for
+   fast. Both lie outside the operating range in the pessimistic direction.

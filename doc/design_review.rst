@@ -132,7 +132,8 @@ Second review
      - serious
      - test_mode low selects code_in and forces test_en low combinationally, whatever the clock
        and register states. The logic bench checks it with the clock stopped and before reset.
-     - sequencer bench, not built yet
+     - row logic_bench (tests/logic/seq_tb.sv, normal mode with the clock stopped and before
+       reset), run by signoff run as bench logic
 
 Review of the changed plan
 --------------------------
@@ -165,7 +166,8 @@ cards.
      - serious
      - test_mode low clears the synchroniser, index, hold counter, strobe and done
        asynchronously, and they are released on the clock.
-     - sequencer logic bench (retest after a stopped clock, sub-clock dip), not built yet
+     - row logic_bench (retest after a clock stopped within two edges, and a sub-clock
+       test_mode dip, both restarting at code 0), run by signoff run as bench logic
    * - T3
      - The bench table undercounted the CI time, and a scan bench over the whole 64-code scan
        simulates 0.9 ms of the channel.
@@ -185,7 +187,7 @@ cards.
      - minor
      - The model takes E(V) = Vout - Vin from a unity-gain sweep, which holds the offset and the
        gain error together, and the model bench prints the absolute difference.
-     - row model_agreement, not built yet
+     - row model_agreement (bench model at tt, ss_cold and ff_hot in signoff run)
 
 Review of the first cut
 -----------------------
