@@ -190,7 +190,61 @@ stops conducting well above a level that low.
 Model
 -----
 
-MODEL
+The behavioural model in model/ predicts every level and transition of the channel from runs
+of its blocks alone. At each corner the bench model runs the string with the switch array as
+its load, the switch array code by code, and the buffer in unity gain (dc sweep, loop gain at
+five inputs, a full-scale step and .noise), fits the parameters below, predicts the settled
+code-32 level, and only then simulates the transistor channel at code 32 and prints the
+absolute difference (row model_agreement, 3 mV).
+
+The pins sit between sources of R_S = 100 ohm, so with the string's resistance R
+
+.. math::
+
+   I = \frac{V_{HIGH,src} - V_{LOW,src}}{R + 2 R_S}, \qquad
+   V_{LOW} = V_{LOW,src} + R_S I, \qquad V_{HIGH} = V_{HIGH,src} - R_S I
+
+and tap k lies at its ratio rho_k of the string alone:
+
+.. math::
+
+   V_{tap,k} = V_{LOW} + (V_{HIGH} - V_{LOW}) \rho_k
+
+The output level adds the buffer's error in unity gain, E(V) = Vout - Vin, read from a dc sweep
+of the input from 0.3 to 2.7 V. E holds the offset and the finite-gain error together:
+
+.. math::
+
+   V_{OUT,k} = V_{tap,k} + E(V_{tap,k})
+
+The buffer input node sel is driven from the tap's Thevenin resistance through the on switches,
+and loaded by the switch array and the buffer input:
+
+.. math::
+
+   R_{th,k} = \frac{(R_S + \rho_k R)(R_S + (1 - \rho_k) R)}{R + 2 R_S}, \qquad
+   \tau_k = (R_{th,k} + R_{on,k})(C_{sw,k} + C_{in})
+
+After a code change from level V_0 to V_f, sel moves as V_f + (V_0 - V_f) exp(-t/tau_k). The
+buffer integrates the difference between sel and OUT at 2 pi GBW, clipped to the slew rates SR+
+and SR-, and OUT follows through the second pole p2. GBW and p2 come from the crossover f_c and
+phase margin PM of the loop gain at 1.5 V:
+
+.. math::
+
+   GBW = \frac{f_c}{\sin PM}, \qquad p_2 = f_c \tan PM
+
+A margin of 90 degrees or more, as the nulling resistor gives here, leaves a single pole, and
+the model then has no p2. Output noise at code 46 is the tap's own noise and 4kT R_on of the on
+switches through the sel pole, plus the buffer's input-referred noise, both through the closed
+loop H:
+
+.. math::
+
+   \overline{v_n^2} = \int_{1\,Hz}^{1\,MHz} \left[ \frac{S_{tap} + 4kT R_{on}}{|1 + j 2\pi f \tau|^2}
+   + S_{buf} \right] |H(f)|^2 \, df
+
+MODEL_TABLE
 
 Figures
 -------
