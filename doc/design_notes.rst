@@ -259,3 +259,30 @@ Open tap switch
    (``signoff sim signoff/nikgam.toml scan --corner tt --samples 0`` on a patched copy), the
    pfet alone pulls sel down only until its gate drive runs out, and TEST read 898 mV above
    tap 1 at the read after code 63, against 0.1 uV for the healthy channel.
+
+Model fault
+-----------
+
+Unequal pmos input pair
+   The planted fault unequal_pmos_pair types XMp2, the inn device of the buffer's pmos input
+   pair, at w=46 instead of w=64. Without mismatch the offset bench then reads -42.7 mV at
+   0.5 V and -0.73 mV at 1.5 V at tt, so the error sits where the pmos pair carries the tail.
+   The model takes E(V) from the buffer's own dc sweep and follows the fault into every level,
+   while the levels row catches it at each corner. The figures below come from
+   ``signoff sim signoff/nikgam.toml BENCH --corner C --samples 0`` on this tree and on a
+   patched copy, with the extracted string and the other blocks as schematics.
+
+   ============================ ========= ========= ==========
+   Figure                       Clean     Fault     Limit
+   ============================ ========= ========= ==========
+   levels err_max_mv, tt        1.881     43.49     15 max
+   levels err_max_mv, ss_cold   1.874     32.64     15 max
+   levels err_max_mv, ff_hot    1.907     61.75     15 max
+   model code32_model_v, tt     0.84065   0.79968
+   model code32_channel_v, tt   0.84065   0.79968
+   model code32_err_mv, tt      0.0018    0.0025    3 max
+   model level_err_max_mv, tt   1.889     43.49
+   ============================ ========= ========= ==========
+
+   The model's code-32 level moves by -41.0 mV and meets the transistor channel within 3 uV in
+   both cases, so model_agreement holds under the fault and levels is the row that fails.
