@@ -86,17 +86,212 @@ test gate off, so an unpowered logic supply cannot join VLOW to VHIGH through th
 Electrical characteristics
 --------------------------
 
-RESULTS
+Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C,
+high resistors and capacitors) and ff_hot (3.6 V, 85 C, low resistors and capacitors), or over
+30 fixed-seed mismatch samples at tt where the row says so. All come from one clean-clone run of
+the project's CI (``make records`` and ``make check``, which runs ``signoff run`` on
+signoff/nikgam.toml and signoff/string.toml) at commit 056d307 on 2026-12-24, whose verdict was
+SIGNOFF PASS for both configurations. "Extracted string" means that the string was simulated
+from its drawn layout with its wiring capacitance, and the other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 11 11 14 16
+
+   * - Row
+     - Condition
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - levels_tt
+     - largest abs(OUT - law), 64 codes
+     - 15 mV max
+     - 1.881 mV
+     - tt
+     - transistors, extracted string
+   * - levels
+     - the same at every corner
+     - 15 mV max
+     - 1.907 mV
+     - ff_hot
+     - transistors, extracted string
+   * - levels_mismatch
+     - the same in 30 mismatch samples
+     - 15 mV max
+     - 3.386 mV
+     - tt, sample 28
+     - transistors, extracted string
+   * - monotonic
+     - smallest step between adjacent codes
+     - 0 mV min
+     - 1.498 mV
+     - ss_cold
+     - transistors, extracted string
+   * - monotonic_mismatch
+     - the same in 30 mismatch samples
+     - 0 mV min
+     - 1.481 mV
+     - tt, sample 26
+     - transistors, extracted string
+   * - tap_table
+     - largest abs(tap - law), string alone
+     - 4 mV max
+     - 1.786 mV
+     - ss_cold
+     - extracted string
+   * - offset
+     - buffer OUT - IN, mean +/- 3 sigma of 30
+     - +/-7 mV
+     - 4.607 mV
+     - tt, 0.5 V
+     - schematic buffer and bias
+   * - phase_margin
+     - five inputs, 5 and 30 pF
+     - 55 deg min
+     - 89.7 deg
+     - ff_hot, 30 pF, 1.5 V
+     - schematic buffer and bias
+   * - phase_margin_handover
+     - input swept in 25 mV steps
+     - 55 deg min
+     - 88.8 deg
+     - ff_hot, 30 pF
+     - schematic buffer and bias
+   * - headroom
+     - smallest Vds - Vdsat of saturated devices
+     - 100 mV min
+     - 119.4 mV
+     - ss_cold
+     - schematic buffer and bias
+   * - settle_rise
+     - code 0 to 63 into 30 pF, 2 mV band
+     - 5 us max
+     - 2.99 us
+     - ss_cold
+     - transistors, extracted string
+   * - settle_fall
+     - code 63 to 0 into 30 pF, 2 mV band
+     - 5 us max
+     - 3.73 us
+     - ss_cold
+     - transistors, extracted string
+   * - test_pin
+     - abs(TEST - tap) 100 us after the strobe
+     - 1 mV max
+     - 0.073 mV
+     - tt
+     - transistors, extracted string
+   * - scan
+     - abs(TEST - tap) at the reads of a clocked scan
+     - 1 mV max
+     - 0.00012 mV
+     - ff_hot
+     - sequencer RTL with transistors, extracted string
+   * - supply_current
+     - VDDA current, string excluded
+     - 220 uA max
+     - 154.4 uA
+     - tt
+     - transistors, extracted string
+   * - startup
+     - VDDA up to bias within 5 %
+     - 10 us max
+     - 0.142 us
+     - tt
+     - schematic bias and buffer
+   * - startup_current
+     - bias current after start-up
+     - 0.5 uA min
+     - 9.61 uA
+     - ss_cold
+     - schematic bias and buffer
+   * - vddl_off
+     - excess VHIGH current with VDDL at 0
+     - 0.5 uA max
+     - 5.6e-6 uA
+     - ss_cold
+     - transistors, extracted string
+   * - model_agreement
+     - abs(model - transistors) at code 32
+     - 3 mV max
+     - 0.0087 mV
+     - ss_cold
+     - model against transistors, extracted string
+   * - noise (stretch)
+     - OUT noise at code 46, 1 Hz to 1 MHz
+     - 150 uV max
+     - 51.2 uV
+     - tt
+     - .noise, on switches as 4kT Ron
+   * - logic_bench
+     - sequencer mismatches against its reference
+     - 0
+     - 0
+     - no corner
+     - sequencer RTL in Icarus
+   * - logic_reset
+     - X or Z outputs after reset
+     - 0
+     - 0
+     - no corner
+     - sequencer RTL in Icarus
+   * - flow_violations
+     - routing DRC and antenna violations
+     - 0
+     - 0
+     - slow and fast
+     - routed sequencer, OpenROAD
+   * - flow_setup
+     - worst setup slack, 20 ns, 5 % derate
+     - 0 ns min
+     - 3.633 ns
+     - slow and fast
+     - routed sequencer, OpenROAD
+   * - flow_hold
+     - worst hold slack, 5 % derate
+     - 0 ns min
+     - 0.098 ns
+     - slow and fast
+     - routed sequencer, OpenROAD
+
+The settle bench also prints the largest excursion beyond the final level, under 0.001 mV on
+both edges at every corner. The model's own studies of every level, every code-to-code
+transition and 10,000 mismatch draws are outside CI and are given in model_results.rst.
 
 Power-up order
 --------------
 
 VHIGH and VLOW must come up after VDDA, and go down before it. VHIGH on an unpowered channel
-forward-biases the junctions of the tap switches' pfets into their n-wells, which sit on VDDA.
-With VDDA at 0 and VHIGH at 2.7 V through 100 ohm, the vhigh_unpowered bench reads RECORD_VHIGH
-into VHIGH, nearly all of it out through the VDDA pin, so the string's supply would power the
-analog domain of every channel that shares it. VDDL can come up in either order with VDDA,
-because the VDDL-present detector keeps the switch array off until VDDL passes about 1 V.
+forward-biases the junctions of the tap switches' pfets into their n-wells, which sit on VDDA,
+so the string's supply would then power the analog domain of every channel that shares it. The
+vhigh_unpowered bench drives VHIGH at 2.7 V through 100 ohm with VDDA at 0, then raises VDDA.
+No row judges it. Its figures below were made by ``make records`` in the CI run named above
+(transistors, extracted string).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - vhigh_unpowered
+     - tt
+     - ss_cold
+     - ff_hot
+   * - current into VHIGH with VDDA at 0
+     - 9.19 mA
+     - 8.94 mA
+     - 9.55 mA
+   * - of which out of the VDDA pin
+     - 9.13 mA
+     - 8.89 mA
+     - 9.50 mA
+   * - current into VHIGH once VDDA is up
+     - 10.0 uA
+     - 9.0 uA
+     - 11.3 uA
+
+VDDL can come up in either order with VDDA, because the VDDL-present detector keeps the switch
+array off until VDDL passes about 1 V (row vddl_off).
 
 Code-change glitch
 ------------------
@@ -104,10 +299,35 @@ Code-change glitch
 A code change that crosses a row, or changes d3 and so the column inversion, can select a
 distant tap for a few nanoseconds while the decoders settle. OUT then moves briefly against the
 direction of the step before it settles. The levels bench prints the largest such move over its
-63 single-code steps (glitch_mv), and GLITCH_TEXT. On the full-scale fall from 63 to 0, OUT first
-rises by FALL_KICK before it slews down. Every such excursion is inside the 5 us settling window
-that the settle rows hold, so a panel that samples the data line at the end of its line time
-does not see it.
+63 single-code steps upward (glitch_mv, at the code stepped to), and the settle bench prints the
+wrong-way move at the start of each full-scale step (rise_kick_mv and fall_kick_mv). The figures
+below come from the CI run named above (transistors, extracted string).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Wrong-way move of OUT
+     - tt
+     - ss_cold
+     - ff_hot
+   * - largest over the single-code steps
+     - 39.0 mV (code 32)
+     - 15.6 mV (code 40)
+     - 21.5 mV (code 40)
+   * - code 0 to 63
+     - 0.10 mV
+     - 0.09 mV
+     - 5.19 mV
+   * - code 63 to 0
+     - 57.5 mV
+     - 32.9 mV
+     - 76.9 mV
+
+The step from 31 to 32 changes every bit, and the step from 39 to 40 changes d3:d0 together, so
+both move to the next row while the column inversion flips. Every such excursion is inside the
+5 us settling window that the settle rows hold, so a panel that samples the data line at the end
+of its line time does not see it.
 
 Test mode
 ---------
@@ -183,7 +403,7 @@ exceed 100 mV, so the read falls far outside the 5 mV window. In a plain upward 
 level would lie within 1.5 to 3.5 mV of the law up to code 5 and pass. The scan bench runs the
 sequencer's RTL inside the channel simulation through ngspice's d_cosim (Icarus), at 1 MHz with
 HOLD 128 and 100 pF on TEST, over the first three codes 0, 63 and 1, and holds the largest
-|TEST - tap| at the reads to 1 mV (row scan). With the nfet of tap 1's switch held off (planted
+abs(TEST - tap) at the reads to 1 mV (row scan). With the nfet of tap 1's switch held off (planted
 fault open_tap1_nmos), TEST read 898 mV above tap 1 at tt after code 63, because the pfet alone
 stops conducting well above a level that low.
 
@@ -244,7 +464,111 @@ loop H:
    \overline{v_n^2} = \int_{1\,Hz}^{1\,MHz} \left[ \frac{S_{tap} + 4kT R_{on}}{|1 + j 2\pi f \tau|^2}
    + S_{buf} \right] |H(f)|^2 \, df
 
-MODEL_TABLE
+The parameters at each corner, as the bench model fitted them in the CI run named above (block
+runs with the extracted string and schematic buffer, bias and switch array):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 18 18 18
+
+   * - Parameter
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - R, string
+     - kohm
+     - 239.5
+     - 266.4
+     - 211.5
+   * - VLOW, VHIGH at the pins
+     - V
+     - 0.3010, 2.6990
+     - 0.3009, 2.6991
+     - 0.3011, 2.6989
+   * - rho_32
+     - ratio
+     - 0.2250
+     - 0.2250
+     - 0.2250
+   * - R_th,32
+     - kohm
+     - 41.8
+     - 46.5
+     - 37.0
+   * - R_on,32 / largest R_on
+     - kohm
+     - 2.00 / 4.69
+     - 2.14 / 8.48
+     - 2.03 / 3.70
+   * - C_sw,32 + C_in
+     - pF
+     - 1.62
+     - 1.70
+     - 1.50
+   * - tau_32 / largest tau
+     - ns
+     - 71.2 / 127.8
+     - 82.8 / 139.8
+     - 58.6 / 112.5
+   * - E(V) over 0.3 to 2.7 V
+     - mV
+     - 0.038 to 0.103
+     - 0.031 to 0.094
+     - 0.054 to 0.128
+   * - smallest dc loop gain
+     - dB
+     - 115.3
+     - 114.7
+     - 108.1
+   * - f_c at 1.5 V (30 pF)
+     - MHz
+     - 1.552
+     - 1.170
+     - 2.539
+   * - PM at 1.5 V / smallest of five
+     - deg
+     - 90.5 / 90.4
+     - 91.6 / 89.9
+     - 89.7 / 89.7
+   * - GBW
+     - MHz
+     - 1.552
+     - 1.170
+     - 2.539
+   * - p_2
+     - MHz
+     - none (PM >= 90)
+     - none (PM >= 90)
+     - 566
+   * - SR+ / SR-
+     - V/us
+     - 1.60 / 1.76
+     - 0.91 / 0.75
+     - 2.98 / 3.44
+   * - output noise at code 46
+     - uV rms
+     - 49.6
+     - 48.5
+     - 47.2
+   * - worst level error, model
+     - mV
+     - 1.889
+     - 1.880
+     - 1.913
+   * - code 32, model / transistors
+     - V
+     - 0.84065 / 0.84065
+     - 0.84059 / 0.84060
+     - 0.84074 / 0.84074
+   * - abs(model - transistors), code 32
+     - mV
+     - 0.0018
+     - 0.0087
+     - 0.0021
+
+The tap's noise at code 46 reads 4kT R_th to within 0.001 % at every corner, so the string adds
+only thermal noise. The loop-gain figures are for 30 pF on OUT.
 
 Figures
 -------
@@ -262,7 +586,7 @@ and commit below its axes.
 .. figure:: settle.png
 
    Full-scale settling, code 0 to 63 and back, at each corner (bench settle, 30 pF). The lower
-   panels show |OUT - final| against the 2 mV band.
+   panels show abs(OUT - final) against the 2 mV band.
 
 .. figure:: loop_gain.png
 
