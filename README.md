@@ -25,13 +25,14 @@ supply VDDL through level shifters.
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` (`make records`, then `make check`,
-which runs `signoff run` on signoff/nikgam.toml and signoff/string.toml) on commit e63c8e0, on
+which runs `signoff run` on signoff/nikgam.toml and signoff/string.toml) on commit 056d307, on
 2026-12-24. The string is simulated from its Magic layout, extracted with capacitance only, in
-every channel bench and in the taps bench. The buffer, bias, interface and switch array are
-simulated from their schematics. Each figure is the worst over the corners tt (3.3 V, 27 C),
-ss_cold (3.0 V, -20 C, high resistors and capacitors) and ff_hot (3.6 V, 85 C, low resistors
-and capacitors), or over 30 fixed-seed mismatch samples at tt where the row says so. The CI run
-took 296 s on 8 cores.
+every channel bench, in the taps bench and in the model's block runs. The buffer, bias,
+interface and switch array are simulated from their schematics. Each figure is the worst over
+the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high resistors and capacitors) and ff_hot
+(3.6 V, 85 C, low resistors and capacitors), or over 30 fixed-seed mismatch samples at tt where
+the row says so. The verdict was SIGNOFF PASS for both configurations. The CI run took 1083 s on
+8 cores while two other simulation jobs shared the machine.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -40,7 +41,7 @@ took 296 s on 8 cores.
 | levels_mismatch | 15 mV max | 3.386 mV | tt, sample 28 | extracted string, schematic blocks | met |
 | monotonic, smallest step | 0 mV min | 1.498 mV | ss_cold | extracted string, schematic blocks | met |
 | monotonic_mismatch | 0 mV min | 1.481 mV | tt, sample 26 | extracted string, schematic blocks | met |
-| tap_table, string alone | 4 mV max | 1.785 mV | ss_cold | extracted string | met |
+| tap_table, string alone | 4 mV max | 1.786 mV | ss_cold | extracted string | met |
 | offset, mean +/- 3 sigma of 30 | +/-7 mV | 4.607 mV | tt, 0.5 V | schematic buffer and bias | met |
 | phase_margin, 5 inputs, 5 and 30 pF | 55 deg min | 89.7 deg | ff_hot, 30 pF, 1.5 V | schematic buffer and bias | met |
 | phase_margin_handover, 25 mV input sweep | 55 deg min | 88.8 deg | ff_hot, 30 pF | schematic buffer and bias | met |
@@ -48,39 +49,52 @@ took 296 s on 8 cores.
 | settle_rise, code 0 to 63 | 5 us max | 2.99 us | ss_cold | extracted string, schematic blocks | met |
 | settle_fall, code 63 to 0 | 5 us max | 3.73 us | ss_cold | extracted string, schematic blocks | met |
 | test_pin, 100 us after the strobe | 1 mV max | 0.073 mV | tt | extracted string, schematic blocks | met |
+| scan, sequencer RTL through d_cosim, codes 0, 63, 1 | 1 mV max | 0.00012 mV | ff_hot | RTL in Icarus, extracted string, schematic blocks | met |
 | supply_current, VDDA, string excluded | 220 uA max | 154.4 uA | tt | extracted string, schematic blocks | met |
 | startup time | 10 us max | 0.142 us | tt | schematic bias and buffer | met |
 | startup_current | 0.5 uA min | 9.61 uA | ss_cold | schematic bias and buffer | met |
 | vddl_off, mean excess VHIGH current of the first microsecond | 0.5 uA max | 5.6e-6 uA | ss_cold | extracted string, schematic blocks | met |
+| model_agreement, abs(model - transistors) at code 32 | 3 mV max | 0.0087 mV | ss_cold | model from block runs against the channel | met |
 | noise at code 46 (stretch), on switches as 4kT Ron | 150 uV max | 51.2 uV | tt | .noise estimate, extracted string, schematic blocks | met |
-| model_agreement | 3 mV max | | | | not built, pending |
-| logic_bench, logic_reset | 0 max | | | | not built, pending |
-| flow_violations, flow_setup, flow_hold | 0 max, 0 ns min | | | | not built, pending |
+| logic_bench, mismatches against the reference model | 0 max | 0 | no corner | sequencer RTL in Icarus | met |
+| logic_reset, X or Z outputs after reset | 0 max | 0 | no corner | sequencer RTL in Icarus | met |
+| flow_violations, routing DRC and antenna | 0 max | 0 | slow and fast Liberty | routed sequencer, OpenROAD | met |
+| flow_setup, 20 ns with a 5% derate | 0 ns min | 3.633 ns | slow and fast Liberty | routed sequencer, OpenROAD | met |
+| flow_hold, with a 5% derate | 0 ns min | 0.098 ns | slow and fast Liberty | routed sequencer, OpenROAD | met |
 
-The rows headroom, phase_margin_handover and vddl_off are the project's own, and tap_table is
-held a second time in signoff/string.toml, where it runs beside the string's DRC (KLayout and
+The rows headroom, phase_margin_handover, vddl_off and scan are the project's own, and tap_table
+is held a second time in signoff/string.toml, where it runs beside the string's DRC (KLayout and
 Magic), LVS and extraction. The settle bench also prints the largest excursion beyond the final
-level, under 0.001 mV on both edges at every corner in the same run. The verdict of the run is
-SIGNOFF OPEN for nikgam, where every row that fails stands in signoff/pending with each part of
-the specification not built yet, and SIGNOFF PASS for string. The planted faults were caught:
+level, under 0.001 mV on both edges at every corner in the same run.
+
+The planted faults are patches that signoff applies to a copy. In the run above it caught
 xor_from_d4 (column XORs fed from d4) by levels_tt, detector_sense_on_vdda (the VDDL detector's
-sense gate on VDDA) by vddl_off, and tap_strap_entry_head (each tap strapped to the wrong head of
-its segment) by the string's LVS.
+sense gate on VDDA) by vddl_off, open_tap1_nmos (tap 1's nfet held off) by scan,
+scan_without_inversion (the scan index counting upward) by logic_bench, and tap_strap_entry_head
+(each tap strapped to the wrong head of its segment) by the string's LVS. The model fault
+unequal_pmos_pair (one device of the buffer's pmos input pair at w=46 instead of 64) was added
+after that run and was run by hand with `signoff sim` on a patched copy: levels read 32.6 to 61.8 mV over the three
+corners against 15 mV, and the model bench at tt moved its code-32 level by 41 mV
+(doc/design_notes.rst).
 
 ### Records
 
-Figures that no row judges, made in the same CI run by `make records`:
+Figures that no row judges, made in the same CI run by `make records` and by the levels and settle
+benches:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | vhigh_unpowered, current into VHIGH with VDDA at 0 | 9.19 mA | 8.94 mA | 9.55 mA |
 | vhigh_unpowered, of which back out of the VDDA pin | 9.13 mA | 8.89 mA | 9.50 mA |
 | vhigh_unpowered, VHIGH current once VDDA is up | 10.0 uA | 9.0 uA | 11.3 uA |
+| levels, largest wrong-way move after a single-code step | 39.0 mV (code 32) | 15.6 mV (code 40) | 21.5 mV (code 40) |
+| settle, wrong-way move at the start of code 63 to 0 | 57.5 mV | 32.9 mV | 76.9 mV |
 
 Each block's shortest bench was also run once at four crossings of the corner settings (slow
 and cold at VDDA 3.6 V, fast and hot at VDDA 3.0 V, slow at 85 C with high resistors, fast at
 -20 C with low resistors) by `make -j4 crossings`, outside CI. Every row held there, and
-doc/design_notes.rst records the figures.
+doc/design_notes.rst records the figures. The model's studies of all 64 levels, all 4,032
+code-to-code transitions and 10,000 mismatch draws are in doc/model_results.rst.
 
 ## Ports
 
@@ -110,9 +124,16 @@ are held off.
 | nikgam_bias | cells/nikgam_bias.spice | beta multiplier on res_high_po with a start-up that is off once running |
 | nikgam_iface | cells/nikgam_iface.spice | seven level shifters, VDDL-present detector, test gate |
 | nikgam_channel | cells/nikgam_channel.spice | top that wires the five blocks |
+| nikgam_seq | rtl/nikgam_seq.sv | test-mode sequencer in the VDDL domain, sky130hd standard cells, scan order 0, 63, 1, 62 ... 31, 32 |
 
 The benches are plain ngspice decks in benches/, each with a Python script that reads the
-vectors the deck writes and prints its figures. doc/design_review.rst holds the reviews of the
+vectors the deck writes and prints its figures. The scan bench runs the sequencer's RTL inside
+ngspice through d_cosim and Icarus (benches/scan.sp, benches/scan_wrapper.v). The sequencer's
+testbench and reset test are in tests/logic/ and run by scripts/logic.sh, and scripts/flow.py
+takes it through the stock OpenROAD flow with flow/config.mk and flow/nikgam_seq.sdc.
+model/ holds the behavioural model (model/nikgam_model.py), the block decks it fits its
+parameters from (model/decks/) and the bench model. doc/datasheet.rst is the channel's
+datasheet. doc/design_review.rst holds the reviews of the
 plan and of the first cut, and doc/design_notes.rst the failures met while building.
 
 ## String layout
@@ -154,19 +175,28 @@ doc/string_layout.png is made from the built layout by `$PYTHON_EXE scripts/plot
 
 ## Use
 
-The project needs ngspice, Magic, the sky130A PDK under $PDK_ROOT, Python 3 with numpy and
-pytest, and `signoff`, the sign-off command of the project, which judges every row of the
+The project needs ngspice, Magic, KLayout, Icarus Verilog (iverilog and vvp, with ngspice's
+d_cosim), Yosys with read_slang, OpenROAD with its flow scripts in $FLOW_HOME (platform
+sky130hd), the sky130A PDK under $PDK_ROOT, Python 3 with numpy and pytest (matplotlib for the
+plots only), and `signoff`, the sign-off command of the project, which judges every row of the
 specification over the corners and mismatch samples and checks the drawn string with DRC, LVS
 and extraction. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ```
-make               # generate the netlists, draw the string and run the channel at tt, printing the 64 levels and their error
-make layout        # draw the string into build/layout
-make records       # the vhigh_unpowered record at tt, ss_cold and ff_hot
-make -j4 crossings # each block's shortest bench at the four crossings, into build/crossings.txt
-make check         # the whole check of CI: unit tests, then signoff run on every configuration in signoff/
+make                 # generate the netlists, draw the string and run the channel at tt, printing the 64 levels and their error
+make layout          # draw the string into build/layout
+make scan            # sequencer RTL driving the channel through d_cosim at tt, codes 0, 63 and 1
+make logic           # the sequencer's testbench and reset test in Icarus
+make flow            # the sequencer through the stock OpenROAD flow, slow and fast corners
+make logic_netlist   # both logic benches on the routed netlist of the last make flow
+make model-levels    # the model's 64 levels and 4,032 code-to-code settling times at each corner
+make model-mismatch  # 30-sample block runs, then 10,000 mismatch draws in the model
+make records         # the vhigh_unpowered record at tt, ss_cold and ff_hot
+make -j4 crossings   # each block's shortest bench at the four crossings, into build/crossings.txt
+make check           # the whole check of CI: unit tests, then signoff run on every configuration in signoff/
+make plots           # datasheet figures from the last signoff run and the built layout
 ```
 
-`.ci/run` installs the Python packages, runs `make records` and `make check`, and prints
-signoff/pending.
+`.ci/run` checks that the tools are present, installs the Python packages, runs `make records`
+and `make check`, and prints signoff/pending.
