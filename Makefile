@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/nikgam_string.spice cells/nikgam_switch.spice
 
-.PHONY: all views layout netlists test levels scan logic flow logic_netlist crossings records check plots clean
+.PHONY: all views layout netlists test levels scan logic flow logic_netlist crossings records model-levels model-mismatch check plots clean
 
 all: views levels
 
@@ -91,6 +91,27 @@ records: views layout
 	  grep -E "^vhigh_unpowered $$corner: " build/records.log >> build/records.txt \
 	    || { cat build/records.log; echo "vhigh_unpowered $$corner: no figure"; exit 1; }; \
 	done; cat build/records.txt
+
+# model studies outside CI, recorded in doc/model_results.rst
+SIM := signoff sim signoff/nikgam.toml
+MODEL_CORNERS := tt,ss_cold,ff_hot
+OFFSET_INPUTS := 0.3,0.5,0.7,0.9,1.1,1.3,1.5,1.7,1.9,2.1,2.3,2.5,2.7
+
+model-levels: views layout
+	@rm -rf build/model/levels && mkdir -p build/model
+	$(SIM) model --corner $(MODEL_CORNERS) --samples 0 -j 2 --out build/model/levels
+	@$(PYTHON) -m model.studies levels --run build/model/levels/spec/model --out build/model \
+	  > build/model/levels.txt; status=$$?; cat build/model/levels.txt; exit $$status
+
+# the offset is sampled over the whole input range, so the draws follow the input pair handover
+model-mismatch: views layout
+	@rm -rf build/model/nominal build/model/taps build/model/offset && mkdir -p build/model
+	$(SIM) model --corner tt --samples 0 -j 2 --out build/model/nominal
+	$(SIM) taps --corner tt --samples 30 -j 2 --out build/model/taps
+	$(SIM) offset --corner tt --samples 30 --at vin=$(OFFSET_INPUTS) -j 2 --out build/model/offset
+	@$(PYTHON) -m model.studies mismatch --parameters build/model/nominal/spec/model/tt/model_parameters.json \
+	  --taps build/model/taps/spec/taps --offset build/model/offset/spec/offset --samples 30 \
+	  > build/model/mismatch.txt; status=$$?; cat build/model/mismatch.txt; exit $$status
 
 check: views layout test
 	@status=0; for config in $(CONFIGS); do \
