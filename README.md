@@ -114,6 +114,9 @@ are held off.
 The benches are plain ngspice decks in benches/, each with a Python script that reads the
 vectors the deck writes and prints its figures. doc/design_review.rst holds the reviews of the
 plan and of the first cut, and doc/design_notes.rst the failures met while building.
+doc/model_results.rst records the model's studies outside CI (`make model-levels` for every level
+and code-to-code settling time at three corners, `make model-mismatch` for mismatch draws of the
+string and the buffer offset).
 
 ## String layout
 
