@@ -180,7 +180,8 @@ cards.
      - minor
      - The string alone and the buffer alone each run 30 fixed-seed samples for the model's
        sigmas.
-     - the model's mismatch make target, not built yet
+     - make model-mismatch (taps and offset benches, 30 samples each at tt, then 100,000
+       draws), recorded in model_results.rst
    * - T5
      - An output level written as tap + Vos + V/A0 has the sign of the gain term wrong, and a
        signed code-32 difference fails a lone maximum whenever it is negative.

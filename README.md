@@ -133,9 +133,8 @@ testbench and reset test are in tests/logic/ and run by scripts/logic.sh, and sc
 takes it through the stock OpenROAD flow with flow/config.mk and flow/nikgam_seq.sdc.
 model/ holds the behavioural model (model/nikgam_model.py), the block decks it fits its
 parameters from (model/decks/) and the bench model. doc/datasheet.rst is the channel's
-datasheet. doc/design_review.rst holds the reviews of the
-plan and of the first cut, and doc/design_notes.rst the failures met while building.
-doc/model_results.rst records the model's studies outside CI (`make model-levels` for every level
+datasheet. doc/design_review.rst holds the reviews of the plan and of the first cut, and
+doc/design_notes.rst the failures met while building. doc/model_results.rst records the model's studies outside CI (`make model-levels` for every level
 and code-to-code settling time at three corners, `make model-mismatch` for mismatch draws of the
 string and the buffer offset).
 
