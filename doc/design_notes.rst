@@ -260,6 +260,10 @@ Open tap switch
    pfet alone pulls sel down only until its gate drive runs out, and TEST read 898 mV above
    tap 1 at the read after code 63, against 0.1 uV for the healthy channel.
 
+Scan bench CPU time
+   ``time signoff sim signoff/nikgam.toml scan --corner ss_cold --samples 0`` took 107 s of CPU
+   (86 s at tt), inside the 150 s budget of the bench.
+
 Sequencer
 ---------
 
@@ -313,3 +317,26 @@ Unequal pmos input pair
 
    The model's code-32 level moves by -41.0 mV and meets the transistor channel within 3 uV in
    both cases, so model_agreement holds under the fault and levels is the row that fails.
+
+Model
+-----
+
+Model bench over its CPU budget
+   The bench was budgeted at 120 s of CPU, and the CI run of commit 056d307 read 185 to 203 s
+   at the three corners (cpu_s). Most of it is the switch array's 64 operating points with their
+   ac runs and the 40 us channel transient. The whole CI run still ends well inside 30 minutes,
+   so the bench was left as it is.
+
+Fall kick missing from the step response
+   The model's full-scale fall is 11 % fast at tt and 17 % fast at ff_hot against the settle
+   bench, because the transistor fall begins with a 58 to 77 mV move against its direction at
+   the code edge, which the two-pole step response has no term for. At ss_cold, which bounds
+   the settling rows, the model is within 1 %. model_results.rst says that the model's settling
+   times at tt and ff_hot are no bound for the transistors.
+
+Offset sigma from one set of 30 samples
+   The mismatch draws take the buffer offset from 30 fixed-seed samples, whose sigma at low
+   inputs (1.44 mV) lies at the high end, since a second set read 1.03 mV. The model's worst
+   level error of 30 draws has a median of 4.86 mV, against 3.39 mV for the channel's 30
+   samples. The draws are kept on the 30 samples of the design review, and the study reads as
+   a pessimistic bound.
