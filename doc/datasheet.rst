@@ -90,7 +90,7 @@ Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 
 high resistors and capacitors) and ff_hot (3.6 V, 85 C, low resistors and capacitors), or over
 30 fixed-seed mismatch samples at tt where the row says so. All come from one clean-clone run of
 the project's CI (``make records`` and ``make check``, which runs ``signoff run`` on
-signoff/nikgam.toml and signoff/string.toml) at commit 056d307 on 2026-12-24, whose verdict was
+signoff/nikgam.toml and signoff/string.toml) at commit db2ee8e on 2026-12-24, whose verdict was
 SIGNOFF PASS for both configurations. "Extracted string" means that the string was simulated
 from its drawn layout with its wiring capacitance, and the other blocks from their schematics.
 

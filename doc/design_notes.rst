@@ -323,7 +323,8 @@ Model
 
 Model bench over its CPU budget
    The bench was budgeted at 120 s of CPU, and the CI run of commit 056d307 read 185 to 203 s
-   at the three corners (cpu_s). Most of it is the switch array's 64 operating points with their
+   at the three corners (cpu_s) while other simulations shared the machine, and that of
+   commit db2ee8e 156 to 168 s. Most of it is the switch array's 64 operating points with their
    ac runs and the 40 us channel transient. The whole CI run still ends well inside 30 minutes,
    so the bench was left as it is.
 

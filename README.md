@@ -25,14 +25,14 @@ supply VDDL through level shifters.
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` (`make records`, then `make check`,
-which runs `signoff run` on signoff/nikgam.toml and signoff/string.toml) on commit 056d307, on
+which runs `signoff run` on signoff/nikgam.toml and signoff/string.toml) on commit db2ee8e, on
 2026-12-24. The string is simulated from its Magic layout, extracted with capacitance only, in
 every channel bench, in the taps bench and in the model's block runs. The buffer, bias,
 interface and switch array are simulated from their schematics. Each figure is the worst over
 the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high resistors and capacitors) and ff_hot
 (3.6 V, 85 C, low resistors and capacitors), or over 30 fixed-seed mismatch samples at tt where
-the row says so. The verdict was SIGNOFF PASS for both configurations. The CI run took 1083 s on
-8 cores while two other simulation jobs shared the machine.
+the row says so. The verdict was SIGNOFF PASS for both configurations. The CI run took 851 s on
+8 cores.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -67,15 +67,14 @@ is held a second time in signoff/string.toml, where it runs beside the string's 
 Magic), LVS and extraction. The settle bench also prints the largest excursion beyond the final
 level, under 0.001 mV on both edges at every corner in the same run.
 
-The planted faults are patches that signoff applies to a copy. In the run above it caught
-xor_from_d4 (column XORs fed from d4) by levels_tt, detector_sense_on_vdda (the VDDL detector's
-sense gate on VDDA) by vddl_off, open_tap1_nmos (tap 1's nfet held off) by scan,
-scan_without_inversion (the scan index counting upward) by logic_bench, and tap_strap_entry_head
-(each tap strapped to the wrong head of its segment) by the string's LVS. The model fault
-unequal_pmos_pair (one device of the buffer's pmos input pair at w=46 instead of 64) was added
-after that run and was run by hand with `signoff sim` on a patched copy: levels read 32.6 to 61.8 mV over the three
-corners against 15 mV, and the model bench at tt moved its code-32 level by 41 mV
-(doc/design_notes.rst).
+The planted faults are patches that signoff applies to a copy, and the run above caught each of
+them: xor_from_d4 (column XORs fed from d4) by levels_tt at 460.7 mV, detector_sense_on_vdda
+(the VDDL detector's sense gate on VDDA) by vddl_off at 3.80 to 5.17 uA, open_tap1_nmos (tap
+1's nfet held off) by scan at 784 to 990 mV, unequal_pmos_pair (one device of the buffer's pmos
+input pair at w=46 instead of 64) by levels at 32.6 to 61.7 mV, scan_without_inversion (the
+scan index counting upward) by logic_bench with 30,604 mismatches, and tap_strap_entry_head
+(each tap strapped to the wrong head of its segment) by the string's LVS. The model bench at tt
+on a copy with unequal_pmos_pair moved its code-32 level by 41 mV (doc/design_notes.rst).
 
 ### Records
 
