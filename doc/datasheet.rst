@@ -63,7 +63,7 @@ Level k (k = 0 to 63) is
 
 with VLOW and VHIGH taken at the pins. With 0.3 and 2.7 V the span is 2.4 V, and the law's step
 grows from 0.26 mV at code 1 to 83 mV at code 63. Below code 5 each step is one smallest string
-segment of 1.5 mV, so the bottom levels sit at most 1.8 mV above the law and no two codes share a
+segment of 1.5 mV, so the bottom levels sit at most 1.9 mV above the law and no two codes share a
 level. The string is made of 565 identical res_high_po units (2.85 x 4 um) in series and parallel
 groups, so its ratios follow the unit count and not the sheet resistance. It draws about 10 uA
 from VHIGH to VLOW.
@@ -73,7 +73,9 @@ Operation
 
 The code on d5:d0 selects a row (d5:d3) and a column (d2:d0, inverted when d3 is high), and the
 selected tap drives the buffer input through one tap gate and one column gate. OUT settles within
-2 mV of its new level in under 5 us for any code change into 30 pF. The buffer has a
+2 mV of its new level in under 5 us into 30 pF. The settle rows hold this on transistors for the
+full-scale steps, and the model's study of all 4,032 code changes (model_results.rst) finds none
+slower than the full-scale fall. The buffer has a
 complementary input pair with a tail current switch, so its bandwidth and slew rate stay flat
 over the whole 0.3 to 2.7 V range.
 
@@ -576,7 +578,7 @@ Figures
 The figures are drawn by ``make plots`` (scripts/plot_datasheet.py and scripts/plot_string.py)
 from the run folders of the last ``signoff run signoff/nikgam.toml`` and from the built layout.
 The script refuses a run whose inputs differ from the checkout, and each figure names the run
-and commit below its axes.
+and commit below its axes. The figures here come from the CI run of commit db2ee8e.
 
 .. figure:: levels.png
 
