@@ -75,9 +75,9 @@ The code on d5:d0 selects a row (d5:d3) and a column (d2:d0, inverted when d3 is
 selected tap drives the buffer input through one tap gate and one column gate. OUT settles within
 2 mV of its new level in under 5 us into 30 pF. The settle rows hold this on transistors for the
 full-scale steps, and the model's study of all 4,032 code changes (model_results.rst) finds none
-slower than the full-scale fall. The buffer has a
-complementary input pair with a tail current switch, so its bandwidth and slew rate stay flat
-over the whole 0.3 to 2.7 V range.
+slower than the slower full-scale step at the same corner. The buffer has a complementary input
+pair with a tail current switch, so its bandwidth and slew rate stay flat over the whole 0.3 to
+2.7 V range.
 
 While test_en is high, a transmission gate joins the buffer input node to TEST as well. TEST is
 the tap itself, unbuffered, so a tester sees string and switch faults directly. TEST must be
