@@ -16,10 +16,14 @@ def tap_error_mv(taps):
     return 1e3 * (taps - law(np.arange(CODES), taps[0], taps[-1]))
 
 
-def measure(directory):
-    table = read_table(os.path.join(directory, "taps.txt"))
+def string_taps(table):
+    """vlow, t1 to t62 and vhigh at the end of a run of the string."""
     names = ["v(vlow)"] + [f"v(t{code})" for code in range(1, CODES - 1)] + ["v(vhigh)"]
-    taps = [column(table, name)[-1] for name in names]
+    return np.array([column(table, name)[-1] for name in names])
+
+
+def measure(directory):
+    taps = string_taps(read_table(os.path.join(directory, "taps.txt")))
     emit("err_max_mv", float(np.max(np.abs(tap_error_mv(taps)))))
 
 

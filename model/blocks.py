@@ -1,16 +1,14 @@
 import os
 import subprocess
-import sys
 
 import numpy as np
+from post_stability import loop_gain, margin
+from post_taps import string_taps
+from spicedata import DataError, column, read_table
+
+from . import nikgam_model as model
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-
-from post_stability import loop_gain, margin  # noqa: E402
-from spicedata import DataError, column, read_table  # noqa: E402
-
-from . import nikgam_model as model  # noqa: E402
 
 DECKS = os.path.join(ROOT, "model", "decks")
 CODES = model.CODES
@@ -69,8 +67,7 @@ def simulate(deck, directory, header, netlist, extra=()):
 def read_string(directory):
     """Tap ratios, the string's resistance and the pin voltages of the string alone."""
     table = read_table(os.path.join(directory, "string_dc.txt"))
-    names = ["v(vlow)"] + [f"v(t{code})" for code in range(1, CODES - 1)] + ["v(vhigh)"]
-    taps = np.array([column(table, name)[-1] for name in names])
+    taps = string_taps(table)
     current = float(column(table, "istring")[-1])
     span = taps[-1] - taps[0]
     if not current > 0 or not span > 0:

@@ -1,13 +1,9 @@
 import numpy as np
 
-CODES = 64
-GAMMA = 2.2
+from gamma import CODES, GAMMA, law  # noqa: F401
+
 BOLTZMANN = 1.380649e-23
 BAND = 2e-3
-
-
-def law(code, vlow, vhigh):
-    return vlow + (vhigh - vlow) * (np.asarray(code) / (CODES - 1)) ** GAMMA
 
 
 # string

@@ -11,9 +11,9 @@ from . import nikgam_model as model
 from .bench import levels
 from .blocks import DataError
 
-# benches/ is on the path once blocks is loaded
-from post_offset import offset  # noqa: E402
-from spicedata import column, read_table  # noqa: E402
+from post_offset import offset
+from post_taps import string_taps
+from spicedata import column, read_table
 
 CODES = model.CODES
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -162,12 +162,8 @@ def read_sample_taps(run, corner, samples):
     numbers = sorted(int(key[0]) for key in folders)
     if numbers != list(range(1, samples + 1)):
         raise DataError(f"{run}: samples {numbers}, need 1 to {samples}")
-    names = ["v(vlow)"] + [f"v(t{code})" for code in range(1, CODES - 1)] + ["v(vhigh)"]
-    taps = []
-    for number in numbers:
-        table = read_table(os.path.join(folders[(str(number),)], "taps.txt"))
-        taps.append([column(table, name)[-1] for name in names])
-    return np.array(taps)
+    return np.array([string_taps(read_table(os.path.join(folders[(str(number),)], "taps.txt")))
+                     for number in numbers])
 
 
 def read_sample_offsets(run, corner, samples):
