@@ -1,4 +1,5 @@
-"""excess_ua, peak_ua and leak_ua: VHIGH current of the channel beyond that of a lone string, with VDDL at 0."""
+"""excess_ua, peak_ua and leak_ua: VHIGH current of the channel beyond that of a lone string, with VDDL at 0.
+out_t0_mv: abs(OUT - t0) over the last microsecond, t0 being the channel's VLOW pin."""
 
 import os
 
@@ -34,11 +35,22 @@ def excess_current(table):
     return mean_over(time, excess, 0.0, START), float(np.max(excess)), mean_over(time, excess, time[-1] - TAIL, time[-1])
 
 
+def parked_output(table):
+    """Time average of OUT - t0 over the last microsecond, where the en-low clamp holds sel at t0."""
+    time = column(table, "time")
+    if time[-1] < START + TAIL:
+        raise DataError(f"run of {time[-1]:.3g} s is too short")
+    offset = column(table, "v(out)") - column(table, "v(vlow)")
+    return mean_over(time, offset, time[-1] - TAIL, time[-1])
+
+
 def measure(directory):
-    start, peak, leak = excess_current(read_table(os.path.join(directory, "vddl_off.txt")))
+    table = read_table(os.path.join(directory, "vddl_off.txt"))
+    start, peak, leak = excess_current(table)
     emit("excess_ua", 1e6 * start)
     emit("peak_ua", 1e6 * peak)
     emit("leak_ua", 1e6 * leak)
+    emit("out_t0_mv", 1e3 * abs(parked_output(table)))
 
 
 if __name__ == "__main__":

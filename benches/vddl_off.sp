@@ -50,11 +50,11 @@ xlone lone_low lone1 lone2 lone3 lone4 lone5 lone6 lone7 lone8 lone9 lone10 lone
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd_source) i(vhigh_source) i(vhigh_lone) v(xdut.xiface.s0) v(xdut.xiface.s0b) v(xdut.xiface.s1)
+save v(vdd_source) v(out) v(vlow) i(vhigh_source) i(vhigh_lone) v(xdut.xiface.s0) v(xdut.xiface.s0b) v(xdut.xiface.s1)
 + v(xdut.xiface.s1b) v(xdut.xiface.s2) v(xdut.xiface.s2b) v(xdut.xiface.s3) v(xdut.xiface.s3b) v(xdut.xiface.s4)
 + v(xdut.xiface.s4b) v(xdut.xiface.s5) v(xdut.xiface.s5b) v(xdut.xiface.st) v(xdut.xiface.stb)
 tran 1n 5u 0 50n
-wrdata vddl_off.txt v(vdd_source) i(vhigh_source) i(vhigh_lone) v(xdut.xiface.s0) v(xdut.xiface.s0b)
+wrdata vddl_off.txt v(vdd_source) v(out) v(vlow) i(vhigh_source) i(vhigh_lone) v(xdut.xiface.s0) v(xdut.xiface.s0b)
 + v(xdut.xiface.s1) v(xdut.xiface.s1b) v(xdut.xiface.s2) v(xdut.xiface.s2b) v(xdut.xiface.s3)
 + v(xdut.xiface.s3b) v(xdut.xiface.s4) v(xdut.xiface.s4b) v(xdut.xiface.s5) v(xdut.xiface.s5b)
 + v(xdut.xiface.st) v(xdut.xiface.stb)

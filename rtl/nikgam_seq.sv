@@ -20,6 +20,7 @@ module nikgam_seq #(
   logic [COUNT_WIDTH-1:0] count;
   logic                   running;
   logic [5:0]             scan_code;
+  logic [5:0]             next_index;
 
   // test_mode low clears every register at once and release waits for the clock,
   // so a stopped clock or a dip shorter than a clock still restarts the scan at code 0.
@@ -32,6 +33,7 @@ module nikgam_seq #(
     if (!clear_n) begin
       sync   <= 2'b00;
       index  <= 6'd0;
+      scan_code <= 6'd0;
       count  <= '0;
       strobe <= 1'b0;
       done   <= 1'b0;
@@ -47,7 +49,8 @@ module nikgam_seq #(
             done   <= 1'b1;
             strobe <= 1'b0;
           end else begin
-            index  <= index + 6'd1;
+            index  <= next_index;
+            scan_code <= scan_order(next_index);
             strobe <= 1'b1;
           end
         end else begin
@@ -61,7 +64,13 @@ module nikgam_seq #(
   end
 
   // even steps count up from 0, odd steps count down from 63
-  assign scan_code = {index[0], index[5:1] ^ {5{index[0]}}};
+  function automatic logic [5:0] scan_order(input logic [5:0] step);
+    return {step[0], step[5:1] ^ {5{step[0]}}};
+  endfunction
+
+  // the code is loaded into its own flops with the index, so no scan step passes
+  // the adder's and the xor's transient codes on to the level shifters
+  assign next_index = index + 6'd1;
 
   // output path is gates only, so test_mode low passes code_in before reset and with no clock
   assign running = test_mode & sync[1];

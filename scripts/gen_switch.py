@@ -98,6 +98,14 @@ def netlist():
     lines += ["", "* column gates onto sel"]
     for column in range(COLUMNS):
         lines.append(f"xcolumn{column} line{column} sel col{column} col{column}b vdda vss nikgam_switch_tg")
+    lines += ["", "* sel held at the array's own code-0 tap while en is low",
+              "* A transmission gate, because a string wired with its ends swapped has t0 at vhigh.",
+              "* It only holds sel against leakage, so minimum-sized devices add under 10 fF to sel.",
+              "xenb en enb vdda vss nikgam_switch_inv",
+              "XNclamp t0 enb sel vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 "
+              "ad=0.145 as=0.145 pd=1.58 ps=1.58",
+              "XPclamp t0 en sel vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 "
+              "ad=0.29 as=0.29 pd=2.58 ps=2.58"]
     lines += ["", "* estimated wire loads"]
     for column in range(COLUMNS):
         lines.append(f"Cwire_line{column} line{column} vss 20f")
@@ -107,7 +115,7 @@ def netlist():
     for column in range(COLUMNS):
         lines.append(f"Cwire_col{column} col{column} vss 10f")
         lines.append(f"Cwire_col{column}b col{column}b vss 10f")
-    lines += ["Cwire_sel sel vss 30f", "", ".ends nikgam_switch"]
+    lines += ["Cwire_enb enb vss 5f", "Cwire_sel sel vss 30f", "", ".ends nikgam_switch"]
     return "\n".join(lines) + "\n"
 
 

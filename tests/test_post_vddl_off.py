@@ -11,10 +11,12 @@ END = 5e-6
 NODES = [f"s{bit}" for bit in range(6)] + ["st"]
 
 
-def columns(excess, end=END):
-    """VDDA up from the start, latch nodes released from 0; the channel draws excess(time) on top of the string."""
+def columns(excess, end=END, parked=lambda time: 0 * time):
+    """VDDA up from the start, latch nodes released from 0; the channel draws excess(time) on top of the string
+    and OUT sits parked(time) above t0."""
     time = np.concatenate([np.linspace(0, 100e-9, 1001), np.linspace(100e-9, end, 1000)[1:]])
-    table = {"time": time, "v(vdd_source)": np.full_like(time, VDD),
+    vlow = 0.3 + 1e-4 * time / end
+    table = {"time": time, "v(vdd_source)": np.full_like(time, VDD), "v(vlow)": vlow, "v(out)": vlow + parked(time),
              "i(vhigh_source)": -(STRING + excess(time)), "i(vhigh_lone)": np.full_like(time, -STRING)}
     rise = VDD * (1 - np.exp(-time / 2e-9))
     for node in NODES:
@@ -30,7 +32,7 @@ def run(tmp_path, capsys, table):
     for line in capsys.readouterr().out.splitlines():
         name, value = line.split(" = ")
         figures[name] = float(value)
-    assert set(figures) == {"excess_ua", "peak_ua", "leak_ua"}
+    assert set(figures) == {"excess_ua", "peak_ua", "leak_ua", "out_t0_mv"}
     return figures
 
 
@@ -98,7 +100,30 @@ def test_short_run_fails(tmp_path, capsys):
         run(tmp_path, capsys, columns(lambda time: 0 * time, end=1.5e-6))
 
 
-@pytest.mark.parametrize("vector", ["i(vhigh_lone)", "v(xdut.xiface.s5b)"])
+def test_parked_output_known(tmp_path, capsys):
+    # OUT starts 1.2 V off and settles 2 mV above t0 within 2 us
+    parked = lambda time: np.where(time < 2e-6, 1.2, 2e-3)
+    assert run(tmp_path, capsys, columns(lambda time: 0 * time, parked=parked))["out_t0_mv"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_parked_output_below_t0_reads_positive(tmp_path, capsys):
+    parked = lambda time: -3e-3 + 0 * time
+    assert run(tmp_path, capsys, columns(lambda time: 0 * time, parked=parked))["out_t0_mv"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_parked_output_from_last_microsecond(tmp_path, capsys):
+    # 8 mV until 1.5 us before the end, then 1 mV
+    parked = lambda time: np.where(time < END - 1.5e-6, 8e-3, 1e-3)
+    assert run(tmp_path, capsys, columns(lambda time: 0 * time, parked=parked))["out_t0_mv"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_parked_output_drifting_is_averaged(tmp_path, capsys):
+    # a ramp from 0 to 4 mV over the last microsecond averages 2 mV
+    parked = lambda time: np.clip((time - (END - 1e-6)) / 1e-6, 0, 1) * 4e-3
+    assert run(tmp_path, capsys, columns(lambda time: 0 * time, parked=parked))["out_t0_mv"] == pytest.approx(2.0, rel=0.01)
+
+
+@pytest.mark.parametrize("vector", ["i(vhigh_lone)", "v(xdut.xiface.s5b)", "v(out)", "v(vlow)"])
 def test_missing_vector_fails(tmp_path, capsys, vector):
     table = columns(lambda time: 0 * time)
     del table[vector]
