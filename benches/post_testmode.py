@@ -1,4 +1,7 @@
-"""err_mv: largest |TEST - selected tap| 100 us after each strobe while test_en is high."""
+"""err_mv: largest |TEST - selected tap| 100 us after each strobe while test_en is high.
+
+The tap is read on the bench's unloaded reference string, because the channel's own tap node
+sags with TEST while the 100 pF charges and would hide a slow test path."""
 
 import os
 
@@ -9,12 +12,12 @@ SAMPLE_AFTER = 100e-6
 GUARD = 1e-6
 
 
-def tap_name(code):
+def reference_name(code):
     if code == 0:
-        return "v(vlow)"
+        return "v(ref_low)"
     if code == CODES - 1:
-        return "v(vhigh)"
-    return f"v(xdut.t{code})"
+        return "v(ref_high)"
+    return f"v(ref{code})"
 
 
 def step_errors(table):
@@ -31,7 +34,7 @@ def step_errors(table):
         instant = begin + SAMPLE_AFTER
         if instant > finish:
             raise DataError(f"code {selected} held {finish - begin:.3g} s, under {SAMPLE_AFTER:g} s")
-        tap = value_at(time, column(table, tap_name(selected)), instant)
+        tap = value_at(time, column(table, reference_name(selected)), instant)
         errors.append((selected, begin, value_at(time, column(table, "v(test)"), instant) - tap))
     if not errors:
         raise DataError("test_en never high")

@@ -1,6 +1,7 @@
 nikgam channel scanned by the test-mode sequencer
 .include ../cells/nikgam_channel.spice
 .include fixture.sp
+.include reference_string.sp
 
 * tester: 1 MHz clock, reset released at 2.25 us, test_mode raised at 4.25 us
 .param edge=2n period=1u
@@ -37,10 +38,10 @@ set wr_singlescale
 set wr_vecnames
 shell rm -f scan.vvp
 shell iverilog -g2012 -o scan.vvp $ROOT/rtl/nikgam_seq.sv $ROOT/benches/scan_wrapper.v
-save v(test) v(xdut.t1) v(vlow) v(vhigh) v(vddl) v(test_en) v(strobe)
+save v(test) v(out) v(ref1) v(ref_low) v(ref_high) v(vlow) v(vhigh) v(vddl) v(test_en) v(strobe)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-tran 50n 370u
-wrdata scan.txt v(test) v(xdut.t1) v(vlow) v(vhigh) v(vddl) v(test_en) v(strobe)
+tran 50n 385u
+wrdata scan.txt v(test) v(out) v(ref1) v(ref_low) v(ref_high) v(vlow) v(vhigh) v(vddl) v(test_en) v(strobe)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .endc
 .end

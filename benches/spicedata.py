@@ -62,11 +62,18 @@ def ramp_reached(time, supply):
     return time[np.argmax(supply >= final * (1 - 1e-6))]
 
 
-def mean_over(time, wave, begin, end):
-    """Time average of a sampled wave between begin and end, so uneven time steps weigh by their length."""
+def samples_over(time, wave, begin, end):
+    """Times and values of a sampled wave from begin to end, both ends interpolated."""
+    if begin < time[0] or end > time[-1]:
+        raise DataError(f"window {begin:g} to {end:g} s lies outside the run")
     inside = (time > begin) & (time < end)
     points = np.concatenate(([begin], time[inside], [end]))
-    values = np.interp(points, time, wave)
+    return points, np.interp(points, time, wave)
+
+
+def mean_over(time, wave, begin, end):
+    """Time average of a sampled wave between begin and end, so uneven time steps weigh by their length."""
+    points, values = samples_over(time, wave, begin, end)
     return float(np.sum(np.diff(points) * (values[1:] + values[:-1])) / 2 / (end - begin))
 
 

@@ -1,6 +1,7 @@
 nikgam channel test pin into 100 pF
 .include ../cells/nikgam_channel.spice
 .include fixture.sp
+.include reference_string.sp
 
 * code 46 with test_en rising at 5 us onto a discharged pin, then 0, 46, 63 and 0, 101 us apart
 .param edge=2n t1=106u t2=207u t3=308u t4=409u
@@ -18,9 +19,9 @@ vtest test_en_drive 0 pwl(0 0 5u 0 {5u+edge} {vddl})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(test) v(xdut.t46) v(vlow) v(vhigh) v(vddl) v(test_en) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+save v(test) v(ref46) v(ref_low) v(ref_high) v(vddl) v(test_en) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 tran 50n 511u
-wrdata testmode.txt v(test) v(xdut.t46) v(vlow) v(vhigh) v(vddl) v(test_en)
+wrdata testmode.txt v(test) v(ref46) v(ref_low) v(ref_high) v(vddl) v(test_en)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .endc
 .end

@@ -22,8 +22,8 @@ def waves(sequence, hold, tau, enable_at=5e-6):
         on = time[step] >= enable_at
         if on:
             test[step] = level[step] + (test[step - 1] - level[step]) * np.exp(-STEP / tau)
-    columns = {"time": time, "v(test)": test, "v(xdut.t46)": np.full_like(time, 1.5),
-               "v(vlow)": np.full_like(time, 0.3), "v(vhigh)": np.full_like(time, 2.7),
+    columns = {"time": time, "v(test)": test, "v(ref46)": np.full_like(time, 1.5),
+               "v(ref_low)": np.full_like(time, 0.3), "v(ref_high)": np.full_like(time, 2.7),
                "v(vddl)": np.full_like(time, VDDL),
                "v(test_en)": np.where(time >= enable_at, VDDL, 0.0)}
     for bit, wave in enumerate(bits_for(code)):
@@ -53,6 +53,13 @@ def test_worst_step_in_either_order(tmp_path, capsys):
     assert second == pytest.approx(2.4e3 * np.exp(-4), rel=0.02)
 
 
+def test_reference_not_the_loaded_tap(tmp_path, capsys):
+    # the channel's own tap sags with TEST while it charges; the error stays against the unloaded reference
+    columns = waves([46], 101e-6, 20e-6)
+    columns["v(xdut.t46)"] = columns["v(test)"] + 1e-5
+    assert run(tmp_path, capsys, columns) == pytest.approx(1.5e3 * np.exp(-5), rel=0.02)
+
+
 def test_short_hold_fails(tmp_path, capsys):
     with pytest.raises(DataError):
         run(tmp_path, capsys, waves([46, 0, 46], 60e-6, 10e-6))
@@ -60,6 +67,6 @@ def test_short_hold_fails(tmp_path, capsys):
 
 def test_missing_tap_vector_fails(tmp_path, capsys):
     columns = waves([46, 0], 101e-6, 10e-6)
-    del columns["v(xdut.t46)"]
+    del columns["v(ref46)"]
     with pytest.raises(DataError):
         run(tmp_path, capsys, columns)
