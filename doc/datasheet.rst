@@ -387,16 +387,48 @@ falls. At 1 MHz a scan takes 8,192 clocks, 8.2 ms.
 Test procedure
 ~~~~~~~~~~~~~~
 
-1. Power VDDA first, then VHIGH and VLOW. VDDL may come up at any point. Hold rst_n high.
-2. Load TEST with the tester's input and no more than 100 pF. Measure VLOW and VHIGH at the
-   pins.
-3. Raise test_mode and run clk at 1 MHz. Count the rising edges of strobe.
-4. Read TEST 100 us after each rising edge of strobe. The n-th read belongs to the n-th code of
-   the order 0, 63, 1, 62 ... 31, 32.
-5. Pass the part if every read lies within 5 mV of the law level of its code at the measured
-   pins. The window is the 4 mV of the tap table plus the 1 mV that TEST may still lie from its
-   tap at the read (row test_pin).
+1. Power VDDA first, then VHIGH and VLOW. Hold VDDL at 0 and rst_n high.
+2. With VDDL at 0 and test_mode low, measure the VHIGH current and OUT. Then raise VDDL, apply a
+   mid-scale code (32) through code_in and, once it has settled, measure the VHIGH and VDDA
+   currents.
+3. Load TEST with the tester's input and no more than 100 pF, and OUT with no more than 30 pF.
+   Measure VLOW and VHIGH at the pins.
+4. Raise test_mode and run clk at 1.1 MHz at most (1 MHz nominal). Count the rising edges of
+   strobe. The n-th strobe belongs to the n-th code of the order 0, 63, 1, 62 ... 31, 32.
+5. Read TEST and OUT in each code's read window, which opens 100 us after the rising edge of
+   strobe and closes at the next rising edge, with an aperture of 10 us or less. At 1.1 MHz the
+   128-clock hold lasts 116 us, which leaves 16 us for the aperture.
 6. Lower test_mode once done is high. The channel returns to code_in at once.
+
+The part passes when every reading lies within the limits below. The level limits refer to the
+law at the VLOW and VHIGH pins measured in step 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 50
+
+   * - Reading
+     - Limit
+     - Reason
+   * - TEST, every code of the scan
+     - law +/- 5 mV
+     - 4 mV of the tap table plus the 1 mV that TEST may still lie from its tap (rows
+       tap_table and test_pin)
+   * - OUT, every code of the scan
+     - law +/- 15 mV
+     - the buffer is inside the test, so an offset or a broken output stage fails here
+       (row levels; row scan_out on the first three codes of the scan)
+   * - VDDA current at code 32, settled
+     - 220 uA max
+     - row supply_current; 154 uA at tt in the sign-off run
+   * - VHIGH current with VDDL at 0, less the VHIGH current with VDDL up
+     - 0.5 uA max
+     - a level shifter resting with both outputs high joins VLOW to VHIGH through the switch
+       array and draws about 0.1 mA per column (row vddl_off)
+   * - OUT with VDDL at 0
+     - VLOW +/- 5 mV
+     - the switch array parks the buffer input on its code-0 tap while en is low
+       (row vddl_off_out)
 
 The order of the scan is what exposes an open tap switch. With one switch open, the buffer input
 and TEST float and keep the level of the previous code. In the scan order the previous code is

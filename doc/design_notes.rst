@@ -173,6 +173,19 @@ VHIGH on an unpowered channel
    1.8 V (bench vhigh_unpowered). No circuit change is made, because the power-up order (VHIGH
    and VLOW after VDDA, off before it) avoids it. The simulation does not model latch-up.
 
+sel floating while en is low
+   With en low every tap and column gate is off, so sel floated and the buffer put OUT at 1.65,
+   1.50 and 1.56 V at tt, ss_cold and ff_hot, set by gmin and leakage. A transmission gate of
+   minimum devices (nfet 0.5/0.5 on enb, pfet 1/0.5 on en) now joins sel to the array's own t0
+   while en is low, with an inverter for enb inside the switch array. A transmission gate,
+   because a string wired with its ends swapped has t0 at VHIGH. The vddl_off bench reads
+   abs(OUT - t0) over its last microsecond: 0.104, 0.094 and 0.128 mV at tt, ss_cold and
+   ff_hot (``signoff sim signoff/nikgam.toml vddl_off --corner CORNER --samples 0``, extracted
+   string, other blocks schematic). The planted fault clamp_gates_swapped reads 1,349 mV at tt.
+   The clamp's off devices add no visible load on sel: at tt the levels bench read 1.881 mV
+   with and without it, and settle_rise and settle_fall read 1.8804 and 2.0335 us with it
+   against 1.8807 and 2.0335 us without it (commit e277811).
+
 String layout
 -------------
 
@@ -247,6 +260,17 @@ Gate cells defined twice
 Scan bench
 ----------
 
+Test pin read against the tap it loads
+   The testmode and scan benches compared TEST with the channel's own tap node, which sags
+   with TEST while the 100 pF charges through the string. Both benches now include a second,
+   unloaded string on the same VHIGH and VLOW sources (benches/reference_string.sp) and read
+   each tap there. Two runs of the testmode bench at ss_cold on patched copies, outside CI,
+   show what the old reference hid. With the test gate's widths divided by three the bench
+   reads 0.0014 mV, the same as the healthy channel (0.0014 mV), because the gate's 1 to
+   2 kohm is a small part of the 60 kohm or more of tap and switch resistance. With 300 pF on
+   TEST, a path three times slower, it reads 14.2 mV after the first step onto code 46, where
+   TEST against the loaded tap read 1.2 mV in the same run.
+
 Bridge thresholds
    An adc_bridge passes a level between in_low and in_high as unknown, and Verilog counts both
    0 to x and x to 1 as rising edges, so a split threshold could clock the sequencer twice on
@@ -259,6 +283,19 @@ Open tap switch
    (``signoff sim signoff/nikgam.toml scan --corner tt --samples 0`` on a patched copy), the
    pfet alone pulls sel down only until its gate drive runs out, and TEST read 898 mV above
    tap 1 at the read after code 63, against 0.1 uV for the healthy channel.
+
+Production test blind to the buffer
+   TEST is the buffer's input node, so the scan passed a broken buffer. The scan bench now reads
+   OUT against the law at the pins as well, and row scan_out holds it to 15 mV. On a copy with
+   the planted unequal_pmos_pair, ``signoff sim signoff/nikgam.toml scan --corner tt --samples 0``
+   read OUT 42.8 mV from the law while TEST still read 0.00014 mV (healthy channel: 1.34 mV and
+   0.00014 mV).
+
+Read window
+   At 1.28 MHz the 128-clock hold ends exactly 100 us after the strobe, so a read there falls on
+   the next code's edge. The scan bench takes each read as every sample of a 10 us aperture
+   from strobe + 100 us and fails if the next strobe falls inside it. The run now ends at
+   385 us, so the last read closes before it (strobes at 5.503, 133.503 and 261.503 us).
 
 Scan bench CPU time
    ``time signoff sim signoff/nikgam.toml scan --corner ss_cold --samples 0`` took 107 s of CPU
@@ -278,6 +315,15 @@ One clear, not two
    The flow's SystemVerilog front end (read_slang in Yosys) refuses a flip-flop with two
    asynchronous edges, so rst_n and test_mode are combined into one clear ahead of the
    registers instead of each having its own edge in the sensitivity list.
+
+Transient codes between scan steps
+   The scan code was decoded from the index by an xor after the flops, so every index step could
+   put brief codes out to the level shifters while the adder and the xor settled. The code is now
+   loaded into six flops of its own on the same edge as the index, so only the test_mode mux
+   stands between those flops and the channel. The logic bench read 0 failures in 61,191 checks
+   and the reset test 0 unknown outputs, on the RTL and on the routed netlist of
+   ``signoff sim signoff/nikgam.toml flow``, which routed with 0 violations, 3.717 ns of setup
+   and 0.106 ns of hold slack.
 
 Timing of a scan
    After test_mode rises, the synchroniser raises test_en and puts code 0 out on the second
