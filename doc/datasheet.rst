@@ -76,8 +76,10 @@ selected tap drives the buffer input through one tap gate and one column gate. O
 2 mV of its new level in under 5 us into 30 pF. The settle rows hold this on transistors for the
 full-scale steps, and the model's study of all 4,032 code changes (model_results.rst) finds none
 slower than the slower full-scale step at the same corner. The buffer has a complementary input
-pair with a tail current switch, so its bandwidth and slew rate stay flat over the whole 0.3 to
-2.7 V range.
+pair with a tail current switch, so its input transconductance, and with it the loop's crossover
+and the slew rate, changes little over the 0.3 to 2.7 V range at one corner. Across the corners
+the crossover follows the bias current, which scales as 1/(mu R^2), so it roughly doubles from
+ss_cold to ff_hot (f_c in the model's parameter table below).
 
 While test_en is high, a transmission gate joins the buffer input node to TEST as well. TEST is
 the tap itself, unbuffered, so a tester sees string and switch faults directly. TEST must be
@@ -259,7 +261,7 @@ from its drawn layout with its wiring capacitance, and the other blocks from the
 
 The settle bench also prints the largest excursion beyond the final level, under 0.001 mV on
 both edges at every corner. The model's own studies of every level, every code-to-code
-transition and 10,000 mismatch draws are outside CI and are given in model_results.rst.
+transition and 100,000 mismatch draws are outside CI and are given in model_results.rst.
 
 Power-up order
 --------------

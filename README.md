@@ -93,7 +93,7 @@ Each block's shortest bench was also run once at four crossings of the corner se
 and cold at VDDA 3.6 V, fast and hot at VDDA 3.0 V, slow at 85 C with high resistors, fast at
 -20 C with low resistors) by `make -j4 crossings`, outside CI. Every row held there, and
 doc/design_notes.rst records the figures. The model's studies of all 64 levels, all 4,032
-code-to-code transitions and 10,000 mismatch draws are in doc/model_results.rst.
+code-to-code transitions and 100,000 mismatch draws are in doc/model_results.rst.
 
 ## Ports
 
@@ -192,7 +192,7 @@ make logic           # the sequencer's testbench and reset test in Icarus
 make flow            # the sequencer through the stock OpenROAD flow, slow and fast corners
 make logic_netlist   # both logic benches on the routed netlist of the last make flow
 make model-levels    # the model's 64 levels and 4,032 code-to-code settling times at each corner
-make model-mismatch  # 30-sample block runs, then 10,000 mismatch draws in the model
+make model-mismatch  # 30-sample block runs, then 100,000 mismatch draws in the model
 make records         # the vhigh_unpowered record at tt, ss_cold and ff_hot
 make -j4 crossings   # each block's shortest bench at the four crossings, into build/crossings.txt
 make check           # the whole check of CI: unit tests, then signoff run on every configuration in signoff/
