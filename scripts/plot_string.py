@@ -7,12 +7,15 @@ import sys
 
 from klayout import db, lay
 
+import draw_string
+
 # GDS layer/datatype, colour and dither pattern
 LAYERS = {
     "poly": ((66, 20), 0xf0b8b8, 0),
     "metal1": ((68, 20), 0x3050e0, 2),
     "via1": ((68, 44), 0x000000, 0),
-    "metal2": ((69, 20), 0x00a000, 0),
+    "metal2": ((69, 20), 0x00a000, 9),
+    "metal3": ((70, 20), 0xc00000, 0),
     "tap": ((65, 20), 0xe0a000, 0),
 }
 
@@ -31,6 +34,16 @@ def plot(gds, png, width, height):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.max_hier()
+
+    # band edges on the east side, where the switch array's rows will face them
+    east = view.active_cellview().layout().top_cell().dbbox().right
+    for band, (rows, low, high) in enumerate(draw_string.band_ranges()):
+        ruler = lay.Annotation()
+        ruler.p1 = db.DPoint(east + 2.0, low + 0.3)
+        ruler.p2 = db.DPoint(east + 2.0, high - 0.3)
+        ruler.fmt = f"band {band}"
+        ruler.style = lay.Annotation.StyleArrowBoth
+        view.insert_annotation(ruler)
     view.zoom_fit()
     view.save_image(png, width, height)
 
