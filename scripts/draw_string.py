@@ -35,6 +35,9 @@ RING_HALF = {"psubdiff": 0.5, "psubdiffcont": 0.17, "locali": 0.4, "viali": 0.17
 EDGE_X = RING_X + RING_HALF["psubdiff"]
 EDGE_Y = RING_Y + RING_HALF["psubdiff"]
 
+# Magic grows the p+ implant this far past the ring when it writes the GDS
+IMPLANT = 0.125
+
 # eight metal2 tracks over the body of every row, real or dummy
 LEVELS = [-1.61 + 0.46 * level for level in range(8)]
 TRACK_HALF = 0.14
@@ -222,6 +225,7 @@ def area_split(columns=COLUMNS):
     chain = gen_string.elements()
     rows, _ = place(chain, columns)
     width, height = outline(len(rows), columns)
+    width, height = width + 2 * IMPLANT, height + 2 * IMPLANT
     slot = PITCH_X * PITCH_Y
     units = sum(len(element[3]) for element in chain)
     padding = len(rows) * columns - units

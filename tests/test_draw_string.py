@@ -4,6 +4,7 @@ import pytest
 
 import draw_string
 import gen_string
+import gen_switch
 
 
 @pytest.fixture(scope="module")
@@ -67,6 +68,14 @@ def test_switch_order_by_hand():
     assert order[8:16] == [f"t{tap}" for tap in range(15, 7, -1)]
     assert order[56:] == ["vhigh", "t62", "t61", "t60", "t59", "t58", "t57", "t56"]
     assert sorted(order) == sorted(gen_string.tap_nodes())
+
+
+def test_switch_order_matches_the_switch_generator():
+    order = draw_string.switch_order()
+    nodes = gen_string.tap_nodes()
+    for code in range(64):
+        row = code // gen_switch.COLUMNS
+        assert order[8 * row + gen_switch.physical_column(code)] == nodes[code]
 
 
 def test_east_edge_follows_the_switch_array():
