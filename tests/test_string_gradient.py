@@ -35,6 +35,15 @@ def test_parallel_group():
     assert moves["t1"] == pytest.approx(-5.3245, abs=1e-3)
 
 
+def test_worst_tap_in_both_orders():
+    # 1.005, 0.995, 0.999 against 1/3 and 2/3 of 2400 mV: t1 moves by 2400 * 0.016 / 8.997 = 4.268 mV
+    chain = [(1, "vlow", "t1", [1]), (2, "t1", "t2", [2]), (3, "t2", "vhigh", [3])]
+    rising = {1: (10.0, 0.0), 2: (0.0, 0.0), 3: (4.0, 0.0)}
+    assert string_gradient.bow(chain, rising, axis=0) == pytest.approx((4.2681, "t1", 4.2681), abs=1e-3)
+    falling = {1: (4.0, 0.0), 2: (0.0, 0.0), 3: (10.0, 0.0)}
+    assert string_gradient.bow(chain, falling, axis=0) == pytest.approx((4.2681, "t2", -4.2681), abs=1e-3)
+
+
 def test_gradient_scales_the_bow():
     positions = {1: (0.0, 5.0), 2: (10.0, 5.0)}
     assert string_gradient.bow(TWO_IN_SERIES, positions, axis=0, gradient=0.02)[0] == pytest.approx(12.0, rel=1e-3)
