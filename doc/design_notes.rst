@@ -209,6 +209,48 @@ Rows that end on their bottom heads
    from the entry of the next row. The placement moves the last element to the next row in that
    case, and the empty slot holds a dummy tied to VLOW (43 such slots in all).
 
+Band rows that left no room
+   The first placement of the eight bands filled each row greedily from the column where the
+   previous row ended. A band whose last row ended near an edge left the next band's first row
+   a single column, too narrow for a group of four, and the placement stopped. The rows are now
+   split by a shortest-path search over the whole chain that keeps an odd number of elements in
+   every row and takes the fewest rows, which gives 1, 2, 3, 4, 4, 5, 5 and 5 rows of 28.
+   Band 1 needs two rows because its 18 elements would leave a single row on its bottom heads.
+
+Planted fault refused by the layout script
+   With the vlow strap drawn over the bottom heads of the first group, the planted fault
+   tap_strap_entry_head put the via of t1 under the strap. The script's spacing check refused
+   the short and the build stopped, so the fault was caught by a failed build and not by LVS.
+   The vlow strap now sits on the heads of the dummy row below, joined to the first group by
+   metal1 across its width. The faulty layout is then drawn, and LVS reports vlow and t1
+   shorted and vhigh open.
+
+Area figure short of the drawn box
+   The script's area first read 27,941 um2 against 28,034 um2 from signoff, because Magic grows
+   the p+ implant 0.125 um past the tap ring when it writes the GDS. The script now counts it.
+
+String area
+   The drawn string measures 103.52 x 270.81 um, 28,034 um2 (signoff nikgam_string.area_um2 in
+   ``signoff run signoff/string.toml`` at commit cc43aa1), against 20,904 um2 for the former 19
+   rows of 32. The 565 units at their pitch take 16,256 um2, the 247 dummies that pad the bands
+   to whole rows 7,106 um2 (43 slots before, 1,237 um2), the ring of 118 dummies 3,395 um2, and
+   the tap ring, dummy bars, straps and margins 1,277 um2. Nearly all of the 7,130 um2 added is
+   the padding of the bands. At 26 columns the band heights stay the same and the area would be
+   26,231 um2, but the bands keep the 28 columns that the switch array's rows are planned for.
+   Wiring capacitance is 2,413 fF (1,365 fF before), 19.8 to 32.3 fF per tap, because every row
+   carries eight full-width tracks. Both ends leave on metal2 straps 12.80 um wide on 60 via1
+   each, about 0.2 ohm by hand estimate against 16 ohm for the former 0.2 um track and single
+   via.
+
+String gradient
+   scripts/string_gradient.py scales every unit by 1 + 0.01 (coordinate - centre) / span along
+   x or y, with the centre and span of the unit centres of the placement. It recomputes the
+   taps from the series elements, each the parallel value of its units, with both ends held,
+   and reports the bow as the largest change of a tap in mV over 2.4 V. The eight-band
+   placement gives 0.405 mV per 1 % in x (at t54) and 2.886 mV per 1 % in y (at t45). The
+   19-row placement gives 0.511 and 2.938 mV by the same method. The string climbs the array
+   in y once whatever its fold, so the y bow stays near 2.9 mV per 1 %.
+
 Crossings
 ---------
 

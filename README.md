@@ -146,28 +146,43 @@ with the kit's unit cell beside it. Neither the GDS nor the .mag is committed.
 
 Every unit is the kit's res_high_po cell (w 2.85 um, l 4.0 um, 2.85 x 8.16 um with its heads)
 from the kit's own device generator. All units are placed in one orientation at a pitch of
-3.33 x 8.64 um, which keeps the generator's 0.48 um spacing in both directions. The 565 units
-fill 19 rows of 32 columns inside a ring of dummy units. Slots left empty at row ends also hold
-dummies, and every dummy has both heads tied to VLOW.
+3.33 x 8.64 um, which keeps the generator's 0.48 um spacing in both directions.
 
-The chain runs through the rows in alternate directions. Within a row, consecutive elements are
-joined alternately at their top and bottom heads. The units of a parallel group sit side by side
-with both heads joined, and a group never spans two rows. Each tap is strapped on metal2 from the
-head where its segment ends to the east edge, which faces the switch array, and is labelled
-there.
+The 565 units fill eight bands of 28 columns inside a ring of dummy units, one band for each tap
+row of the switch array, 1, 2, 3, 4, 4, 5, 5 and 5 unit rows high. Band r holds the segments that
+leave taps 8r to 8r+7, runs row by row in alternate directions, and hands its last segment's top
+to the next band. Within a row, consecutive elements are joined alternately at their top and
+bottom heads, and the units of a parallel group sit side by side with both heads joined. Slots
+that pad a band to whole rows hold dummies, and every dummy and dummy track is tied to VLOW.
+
+Every unit row carries eight metal2 tracks over its bodies, so each unit has the same metal above
+it. Each tap goes from its head through a via and a metal3 drop in a column gap to its own track,
+which runs to the east edge. The tracks of each band leave in the order of the switch array's
+columns, left to right for even rows and right to left for odd rows, so the east edge reads
+vlow, t1 ... t7, then t15 ... t8, t16 ... t23 and so on to vhigh, t62 ... t56 from bottom to top
+(tested in tests/test_draw_string.py against scripts/gen_switch.py). A substrate tap ring
+surrounds the dummy ring on its own vss metal1. Both ends also leave on metal2 straps 12.8 um wide
+with 60 vias each, vlow to the south edge and vhigh to the north.
 
 | Port | Layer | Place |
 |---|---|---|
-| t1 to t62, vhigh | metal2 | east edge, one track each |
-| vlow | metal1 | east dummy bar |
-| vss | metal1 | substrate tap below the south-east corner, the body of every unit |
+| vlow, t1 to t62, vhigh | metal2 | east edge, one track each, in the switch array's column order |
+| vlow, vhigh | metal2 | wide straps on the south and north edges |
+| vss | metal1 | substrate tap ring, the body of every unit |
+
+| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| unit rows | 1 | 2 | 3 | 4 | 4 | 5 | 5 | 5 |
+| units | 26 | 25 | 50 | 67 | 76 | 99 | 106 | 116 |
+| y range, um | 10.00 to 18.64 | 18.64 to 35.92 | 35.92 to 61.84 | 61.84 to 96.40 | 96.40 to 130.96 | 130.96 to 174.16 | 174.16 to 217.36 | 217.36 to 260.56 |
 
 | Figure | Value | Source |
 |---|---|---|
-| size | 114.1 x 183.2 um, 20,904 um2 | signoff nikgam_string.area_um2, CI run above |
+| size | 103.5 x 270.8 um, 28,034 um2 | signoff nikgam_string.area_um2, CI run above |
 | schematic estimate | 13,140 um2 (565 units of 2.85 x 8.16 um, no pitch, ring or straps) | |
-| devices | 565 units and 149 dummies, each its own instance | extraction |
-| wiring capacitance | 1,365 fF in all, 3.6 to 22.6 fF per tap | extraction, capacitance only |
+| devices | 565 units and 365 dummies, each its own instance | extraction |
+| wiring capacitance | 2,413 fF in all, 19.8 to 32.3 fF per tap | extraction, capacitance only |
+| gradient bow per 1 % of sheet resistance | 0.405 mV in x, 2.886 mV in y | scripts/string_gradient.py on the placement |
 
 ![drawn string](doc/string_layout.png)
 
