@@ -438,8 +438,13 @@ never a neighbour: successive codes lie at least 36 mV apart (31 to 32), and 61 
 exceed 100 mV, so the read falls far outside the 5 mV window. In a plain upward scan the previous
 level would lie within 1.5 to 3.5 mV of the law up to code 5 and pass. The scan bench runs the
 sequencer's RTL inside the channel simulation through ngspice's d_cosim (Icarus), at 1 MHz with
-HOLD 128 and 100 pF on TEST, over the first three codes 0, 63 and 1, and holds the largest
-abs(TEST - tap) at the reads to 1 mV (row scan). With the nfet of tap 1's switch held off (planted
+HOLD 128 and 100 pF on TEST, over the first three codes 0, 63 and 1. Each read covers a 10 us
+aperture from 100 us after the strobe. TEST is compared with the same tap of an unloaded
+reference string on the same sources, because the channel's own tap sags while it charges the
+100 pF, and OUT with the law at the pins. The largest abs(TEST - tap) is held to 1 mV (row scan)
+and the largest abs(OUT - law) to 15 mV (row scan_out). With one device of the buffer's pmos
+input pair narrowed (unequal_pmos_pair, run by hand at tt), OUT read 42.8 mV from the law while
+TEST still read 0.00014 mV from its tap. With the nfet of tap 1's switch held off (planted
 fault open_tap1_nmos), TEST read 898 mV above tap 1 at tt after code 63, because the pfet alone
 stops conducting well above a level that low.
 
