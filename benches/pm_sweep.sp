@@ -11,8 +11,14 @@ vground ground 0 0
 rground ground vss 1
 
 * input through the source impedance
+* A plain resistor of 76 kohm stands for the largest resistance that sel sees in the channel, the
+* tap's Thevenin resistance plus the tap and column gates in series. The model bench's switch deck
+* (model/decks/switch.sp) at ss_cold read 73.3 kohm at code 49 as the real part of the impedance at
+* sel at 1 Hz, the largest of the 64 codes. 76 kohm is the largest Thevenin resistance (66.6 kohm,
+* code 46, a quarter of the string) plus the largest gate resistance (8.5 kohm, code 50), so it
+* bounds every code. ss_cold has the highest resistors and the weakest gates of the corners.
 vinput source 0 0.3
-rinput source inp 1k
+rinput source inp 76k
 
 xbias ibn ibp vdda vss nikgam_bias
 xbuffer inp inn out ibn ibp vdda vss nikgam_buffer

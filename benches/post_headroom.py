@@ -9,6 +9,7 @@ from spicedata import DataError, column, emit, main, read_table
 
 # devices judged at every input
 ALWAYS = ["xbuffer.xmbp", "xbuffer.xmbn", "xbuffer.xmrn", "xbuffer.xmrp", "xbuffer.xmvn", "xbuffer.xmvp",
+          "xbuffer.xmrh", "xbuffer.xmvh",
           "xbuffer.xmt", "xbuffer.xmbl", "xbuffer.xmf1", "xbuffer.xmf2", "xbuffer.xmc1", "xbuffer.xmc2",
           "xbuffer.xmd1", "xbuffer.xmd2", "xbuffer.xmm1", "xbuffer.xmm2", "xbuffer.xmo", "xbuffer.xms",
           "xbias.xm1", "xbias.xm2a", "xbias.xm3", "xbias.xm4", "xbias.xm5", "xbias.xm6"]

@@ -13,9 +13,16 @@ XMbp ibp ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=90 l=20 ad=26.1 as=26.1 pd
 XMrn vbc ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=20 ad=6.52 as=6.52 pd=45.58 ps=45.58
 * drop set between xmm1 at ss and -20 C and xmd1 at ff and 85 C
 XRvn vbc vbn vss sky130_fd_pr__res_high_po w=0.35 l=205
-* vbn also sets the handover near 1.2 V, inside the overlap of both pairs at vdda 3.0 V.
-* Its width balances xmtn at ss and -20 C against xmt at ff, 85 C and vdda 3.0 V.
 XMvn vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=12 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* handover reference
+* A copy of xmrn and xmvn, so vbh sits at vbn. The tail switch has a branch of its own because
+* its 1150 um2 gate, kicked by ntp at a full-scale edge, pulled the shared vbn and vbc down by
+* 0.6 V and the cascode mirror collapsed, which made the fall climb back by 0.1 V at ss and -20 C.
+* vbh sets the handover near 1.2 V, inside the overlap of both pairs at vdda 3.0 V.
+* Its width balances xmtn at ss and -20 C against xmt at ff, 85 C and vdda 3.0 V.
+XMrh vbh ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=20 ad=6.52 as=6.52 pd=45.58 ps=45.58
+XMvh vbh vbh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=12 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * a quarter of xmbn
 XMrp vbp ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58
 * replica of the folding sources
@@ -30,8 +37,8 @@ XMp1 nc2 inp ntp ntp sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 ad=18.56 as=18.56 pd=
 XMp2 nc1 inn ntp ntp sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * tail current switch
-* a little wider than both pair devices together, so the handover sits just below vbn
-XMsw nsw vbn ntp ntp sky130_fd_pr__pfet_g5v0d10v5 w=144 l=8 ad=41.76 as=41.76 pd=288.58 ps=288.58
+* a little wider than both pair devices together, so the handover sits just below vbh
+XMsw nsw vbh ntp ntp sky130_fd_pr__pfet_g5v0d10v5 w=144 l=8 ad=41.76 as=41.76 pd=288.58 ps=288.58
 * A bleed of about 0.25 uA keeps nsw alive below the handover. Without it the diode starts from
 * nearly zero current, nsw lags the input by about 1 us and the nmos gate charge drags the tap
 * for 4 mV at ss and -20 C.
@@ -64,6 +71,10 @@ XMm2 nc2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=14 ad=11.6 as=11.6 pd=80
 * w/l of 240 keeps vdsat under 0.2 V at 140 uA, so out reaches 2.7 V at vdda 3.0 V in saturation,
 * while out1 stays low enough for the top cascode at ff and 85 C
 XMo out out1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
+* About 1 pF on the gate of xmo. At a falling input edge the channel charge of xmp1 is drawn from
+* nc2 and through xmd2 from out1, and this capacitor halves the dip of out1 that turns xmo on and
+* kicks out upward. A larger one costs more phase margin with the string's source resistance.
+XCo out1 vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 17 times XMbn, 85 uA at tt and 55 uA at ss and -20 C
 XMs out ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=170 l=2 ad=49.3 as=49.3 pd=340.58 ps=340.58
 
@@ -89,6 +100,7 @@ Cwire_nb nb vss 15f
 Cwire_nc1 nc1 vss 15f
 Cwire_nc2 nc2 vss 15f
 Cwire_vbn vbn vss 10f
+Cwire_vbh vbh vss 10f
 Cwire_vbc vbc vss 10f
 Cwire_vbp vbp vss 10f
 Cwire_nvp nvp vss 5f

@@ -155,14 +155,35 @@ def crossing(time, wave, level, after, rising):
     return time[lower] + (level - wave[lower]) / (wave[upper] - wave[lower]) * (time[upper] - time[lower])
 
 
-def read_buffer_step(directory, low=0.8, high=2.2, rise_at=5e-6, fall_at=15e-6):
-    """Mean slew rates between low and high on the rising and the falling full-scale step (V/s)."""
+def steady_slew(time, out, edge, end, rising, low=0.2, high=0.8, points=1000):
+    """Slew rate (V/s) of the steady part of the step at edge, the hold ending at end.
+
+    The window runs from the first crossing of low to the first crossing of high, as fractions of the
+    swing from the level at edge to the level at end. The rate is the median of the slope over the
+    window on a grid of equal steps, so a stall or a climb-back inside it leaves the rate alone as
+    long as it lasts under half the window. Where the slope changes inside the window (the rise
+    below and above the tail handover), the rate is that of the longer part.
+    """
+    start, final = np.interp([edge, end], time, out)
+    if (final - start > 0) != rising or abs(final - start) < 0.1:
+        raise DataError(f"no {'rising' if rising else 'falling'} step after {edge * 1e6:.3g} us")
+    entered = crossing(time, out, start + low * (final - start), edge, rising)
+    left = crossing(time, out, start + high * (final - start), entered, rising)
+    grid = np.linspace(entered, left, points + 1)
+    slope = np.diff(np.interp(grid, time, out)) / np.diff(grid)
+    return float(abs(np.median(slope)))
+
+
+def read_buffer_step(directory, rise_at=5e-6, fall_at=15e-6, end=25e-6):
+    """Slew rates of the steady part of the rising and the falling full-scale step (V/s)."""
     table = read_table(os.path.join(directory, "buffer_step.txt"))
     time = column(table, "time")
     out = column(table, "v(out)")
-    rise = (high - low) / (crossing(time, out, high, rise_at, True) - crossing(time, out, low, rise_at, True))
-    fall = (high - low) / (crossing(time, out, low, fall_at, False) - crossing(time, out, high, fall_at, False))
-    return {"slew_rise": float(rise), "slew_fall": float(fall)}
+    if time[-1] < end - 1e-9:
+        raise DataError(f"buffer step ends at {time[-1] * 1e6:.3g} us")
+    rise = steady_slew(time, out, rise_at, fall_at, True)
+    fall = steady_slew(time, out, fall_at, end, False)
+    return {"slew_rise": rise, "slew_fall": fall}
 
 
 def read_buffer_noise(directory):

@@ -418,6 +418,47 @@ def test_buffer_step_reader(tmp_path):
     assert step["slew_fall"] == pytest.approx(1e6, rel=1e-6)
 
 
+def write_step(directory, rise_rate, fall_rate, back=0.0, stall=0.0):
+    """Ramps of the given rates from 5 and 15 us; the fall climbs back by back over 0.2 us at 2.2 V,
+    and the rise stalls for stall seconds at 1.5 V."""
+    time = np.linspace(0, 25e-6, 25001)
+    rise_time = time - 5e-6
+    rise_time = np.where(rise_time > 1.2 / rise_rate, np.maximum(rise_time - stall, 1.2 / rise_rate), rise_time)
+    out = 0.3 + np.clip(rise_rate * rise_time, 0, 2.4)
+    fall_time = time - 15e-6
+    knee = 0.5 / fall_rate
+    travel = np.where(fall_time < knee, fall_rate * fall_time,
+                      np.where(fall_time < knee + 0.2e-6, 0.5 - back * (fall_time - knee) / 0.2e-6,
+                               0.5 - back + fall_rate * (fall_time - knee - 0.2e-6)))
+    out = np.where(time >= 15e-6, 2.7 - np.clip(travel, 0, 2.4), out)
+    lines = [" time v(out) v(inp)"] + [f" {t:.9e} {v:.9e} 0" for t, v in zip(time, out)]
+    with open(os.path.join(directory, "buffer_step.txt"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return str(directory)
+
+
+def test_buffer_step_reader_skips_a_climb_back(tmp_path):
+    # a 100 mV climb-back inside the window would read the fall 18 % slow as a mean
+    step = blocks.read_buffer_step(write_step(tmp_path, 0.8e6, 1e6, back=0.1))
+    assert step["slew_rise"] == pytest.approx(0.8e6, rel=0.01)
+    assert step["slew_fall"] == pytest.approx(1e6, rel=0.01)
+
+
+def test_buffer_step_reader_skips_a_stall(tmp_path):
+    step = blocks.read_buffer_step(write_step(tmp_path, 1e6, 0.5e6, stall=0.4e-6))
+    assert step["slew_rise"] == pytest.approx(1e6, rel=0.01)
+    assert step["slew_fall"] == pytest.approx(0.5e6, rel=0.01)
+
+
+def test_buffer_step_reader_refuses_a_missing_fall(tmp_path):
+    directory = write_step(tmp_path, 1e6, 1e6)
+    table = np.loadtxt(os.path.join(directory, "buffer_step.txt"), skiprows=1)
+    table[table[:, 0] >= 15e-6, 1] = 2.7
+    np.savetxt(os.path.join(directory, "buffer_step.txt"), table, header="time v(out) v(inp)", comments=" ")
+    with pytest.raises(DataError, match="no falling step"):
+        blocks.read_buffer_step(directory)
+
+
 def test_buffer_noise_reader(tmp_path):
     noise = blocks.read_buffer_noise(case(tmp_path, "noise"))
     assert np.allclose(noise["frequency"], [1.0, 1e3, 1e6])

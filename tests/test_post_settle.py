@@ -127,3 +127,69 @@ def test_kick_sign(tmp_path, capsys):
     rise, fall = kicks(tmp_path, capsys, -0.05, -0.05)
     assert rise == pytest.approx(0, abs=0.01)
     assert fall == pytest.approx(0, abs=0.01)
+
+
+def climbing_steps(rise_back, fall_back, hold=10e-6, step=5e-9, rate=1e6, stall_at=0.5e-6, lasting=0.2e-6):
+    """Code 0, 63, 0; OUT ramps at rate toward the new level, moves back by the given height over
+    lasting from stall_at after the edge, then ramps on and stops at the new level."""
+    time = np.arange(int(3 * hold / step)) * step
+    code = np.asarray((0, 63, 0))[np.minimum((time / hold).astype(int), 2)]
+    out = np.full_like(time, 0.3)
+    for index, (back, direction) in enumerate(((rise_back, 1), (fall_back, -1)), start=1):
+        begin = 0.3 if direction > 0 else 2.7
+        elapsed = time - index * hold
+        inside = (elapsed >= 0) & (time < (index + 1) * hold)
+        travel = np.where(elapsed < stall_at, rate * elapsed,
+                          np.where(elapsed < stall_at + lasting,
+                                   rate * stall_at - back * (elapsed - stall_at) / lasting,
+                                   rate * stall_at - back + rate * (elapsed - stall_at - lasting)))
+        out[inside] = (begin + direction * np.clip(travel, 0, 2.4))[inside]
+    return time, code, out
+
+
+def reversals(tmp_path, capsys, waves):
+    write(tmp_path, "settle.txt", channel_columns(*waves))
+    post_settle.measure(str(tmp_path))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    return float(figures["rise_reversal_mv"]), float(figures["fall_reversal_mv"])
+
+
+def test_reversal_known_answer(tmp_path, capsys):
+    rise, fall = reversals(tmp_path, capsys, climbing_steps(0.02, 0.1))
+    assert rise == pytest.approx(20, abs=0.2)
+    assert fall == pytest.approx(100, abs=0.5)
+
+
+def test_reversal_edges_not_swapped(tmp_path, capsys):
+    rise, fall = reversals(tmp_path, capsys, climbing_steps(0.1, 0.02))
+    assert rise == pytest.approx(100, abs=0.5)
+    assert fall == pytest.approx(20, abs=0.2)
+
+
+def test_reversal_sign(tmp_path, capsys):
+    # a spurt in the direction of the step is no reversal
+    rise, fall = reversals(tmp_path, capsys, climbing_steps(-0.1, -0.1))
+    assert rise == pytest.approx(0, abs=0.01)
+    assert fall == pytest.approx(0, abs=0.01)
+
+
+def test_reversal_leaves_the_kick_out(tmp_path, capsys):
+    # the wrong-way triangle at the edge is the kick's, before a tenth of the step
+    rise, fall = reversals(tmp_path, capsys, kicked_steps(0.06, 0.06))
+    assert rise == pytest.approx(0, abs=0.01)
+    assert fall == pytest.approx(0, abs=0.01)
+
+
+def test_reversal_counts_a_return_from_beyond(tmp_path, capsys):
+    # a 200 mV excursion beyond 0.3 V returns to within the band before the fall settles
+    rise, fall = reversals(tmp_path, capsys, ringing_steps(0.0, 0.2))
+    assert rise == pytest.approx(0, abs=0.01)
+    assert fall == pytest.approx(198, abs=2)
+
+
+def test_output_that_never_moves_fails(tmp_path):
+    time, code, out = exponential_steps(0.5e-6, 0.5e-6)
+    out[time >= 20e-6] = 2.7
+    write(tmp_path, "settle.txt", channel_columns(time, code, out))
+    with pytest.raises(DataError):
+        post_settle.measure(str(tmp_path))
