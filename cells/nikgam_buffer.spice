@@ -23,6 +23,9 @@ XMvn vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=12 ad=0.49 as=0.49 pd
 * Its width balances xmtn at ss and -20 C against xmt at ff, 85 C and vdda 3.0 V.
 XMrh vbh ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=20 ad=6.52 as=6.52 pd=45.58 ps=45.58
 XMvh vbh vbh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=12 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* About 1 pF holds vbh against the signal on ntp. Without it the phase margin with 2.7 V in
+* through 76 kohm is 11 degrees lower.
+XCh vbh vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * a quarter of xmbn
 XMrp vbp ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58
 * replica of the folding sources
@@ -71,10 +74,10 @@ XMm2 nc2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=14 ad=11.6 as=11.6 pd=80
 * w/l of 240 keeps vdsat under 0.2 V at 140 uA, so out reaches 2.7 V at vdda 3.0 V in saturation,
 * while out1 stays low enough for the top cascode at ff and 85 C
 XMo out out1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
-* About 1 pF on the gate of xmo. At a falling input edge the channel charge of xmp1 is drawn from
-* nc2 and through xmd2 from out1, and this capacitor halves the dip of out1 that turns xmo on and
-* kicks out upward. A larger one costs more phase margin with the string's source resistance.
-XCo out1 vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* About 2 pF on the gate of xmo. At a falling input edge the channel charge of xmp1 is drawn from
+* nc2 and through xmd2 from out1, and this capacitor shrinks the dip of out1 that turns xmo on and
+* kicks out upward. Each pF costs about 3 degrees of phase margin at ff and 85 C.
+XCo out1 vdda sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * 17 times XMbn, 85 uA at tt and 55 uA at ss and -20 C
 XMs out ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=170 l=2 ad=49.3 as=49.3 pd=340.58 ps=340.58
 
