@@ -12,11 +12,11 @@ rground ground vss 1
 
 * input through the source impedance
 * A plain resistor of 76 kohm stands for the largest resistance that sel sees in the channel, the
-* tap's Thevenin resistance plus the tap and column gates in series. The model bench's switch deck
-* (model/decks/switch.sp) at ss_cold read 73.3 kohm at code 49 as the real part of the impedance at
-* sel at 1 Hz, the largest of the 64 codes. 76 kohm is the largest Thevenin resistance (66.6 kohm,
-* code 46, a quarter of the string) plus the largest gate resistance (8.5 kohm, code 50), so it
-* bounds every code. ss_cold has the highest resistors and the weakest gates of the corners.
+* tap's Thevenin resistance plus the tap and column gates. The model bench's switch deck at ss_cold,
+* the corner with the highest resistors and the weakest gates, reads the real part of the impedance
+* at sel at 1 Hz for every code, 73.3 kohm at most (code 49). The largest Thevenin resistance
+* (66.6 kohm, a quarter of the string's, code 46) plus the largest gate resistance (8.5 kohm,
+* code 50) is 75.1 kohm, rounded up to bound every code.
 vinput source 0 {vin}
 rinput source inp 76k
 
