@@ -11,8 +11,14 @@ vground ground 0 0
 rground ground vss 1
 
 * input through the source impedance
+* A plain resistor of 76 kohm stands for the largest resistance that sel sees in the channel, the
+* tap's Thevenin resistance plus the tap and column gates. The model bench's switch deck at ss_cold,
+* the corner with the highest resistors and the weakest gates, reads the real part of the impedance
+* at sel at 1 Hz for every code, 73.3 kohm at most (code 49). The largest Thevenin resistance
+* (66.6 kohm, a quarter of the string's, code 46) plus the largest gate resistance (8.5 kohm,
+* code 50) is 75.1 kohm, rounded up to bound every code.
 vinput source 0 {vin}
-rinput source inp 1k
+rinput source inp 76k
 
 xbias ibn ibp vdda vss nikgam_bias
 xbuffer inp inn out ibn ibp vdda vss nikgam_buffer
