@@ -251,3 +251,137 @@ of the buffer at every corner, and the settle, levels and stability waveforms.
      - minor
      - Each block's shortest bench runs at four crossings through make crossings.
      - crossing record in design_notes.rst
+
+Review of the built specification
+---------------------------------
+
+With every row met and both configurations signed off, the whole channel was read side by side:
+the netlists and benches with single bench runs, the drawn string rebuilt and drawn as pictures
+with a hand estimate of strap resistance and a gradient calculation from the unit coordinates,
+and the model, sequencer, flow and datasheet with the logic bench and mutations of the RTL.
+Held-out runs agreed with CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The drawn string was 19 rows of 32 units, and its ports left the east edge out of order,
+       so the switch array could not face it without a channel in which 64 lines cross.
+     - serious
+     - Eight bands of 28 columns, one per tap row, 1, 2, 3, 4, 4, 5, 5 and 5 unit rows high, each
+       holding the segments that leave its eight taps. Each tap leaves on its own metal2 track,
+       and each band's tracks leave the east edge in the switch array's column order.
+     - string LVS and row tap_table in signoff/string.toml; tests/test_draw_string.py checks the
+       east-edge order against the switch array's columns
+   * - B2
+     - TEST was compared with the tap node that it loads. While 100 pF charges through about
+       60 kohm the tap sags with TEST, so a test path three times slower would pass.
+     - serious
+     - The testmode and scan benches read each tap on an unloaded reference string on the same
+       sources. With 300 pF on TEST at ss_cold the bench reads the true 14.2 mV, where the
+       loaded tap gave 1.2 mV (design_notes.rst).
+     - rows test_pin and scan
+   * - B3
+     - With en low every gate of the switch array is off and sel floats, so OUT sat at 1.5 to
+       1.65 V, an arbitrary grey.
+     - serious
+     - A transmission gate driven by en and enb holds sel at the array's own t0 while en is
+       low. The vddl_off bench prints abs(OUT - t0). The planted fault clamp_gates_swapped
+       leaves sel floating and reads 1,349 mV at tt.
+     - row vddl_off_out of the project's own (5 mV, every corner) and its fault
+   * - B4
+     - The production test read only TEST, the buffer's input, so a broken buffer shipped, and
+       the procedure measured no supply current and gave no clock range.
+     - serious
+     - The procedure reads OUT against the law at every code, the VDDA current at a settled
+       code, the VHIGH current and OUT with VDDL at 0, with a table of limits, a read window
+       and a clock of 1.1 MHz at most. The scan bench reads OUT as well. On a copy with
+       unequal_pmos_pair it reads 42.8 mV at tt, while TEST still reads 0.00014 mV.
+     - row scan_out of the project's own (15 mV, every corner); datasheet test procedure
+   * - B5
+     - The full-scale fall at ss_cold climbed back 98 mV at 0.8 us, and the start-of-fall kick
+       came from the buffer, while the documents blamed the decoders.
+     - serious
+     - Both came from the buffer. The tail switch's gate pulled the shared cascode reference
+       down at the edge, so the mirror collapsed and recovered late, and the kick is the channel
+       charge of the pmos input device drawn through the folding stage from out1. The tail
+       switch now has a reference of its own (XMrh, XMvh, 1 pF) and out1 about 2 pF to VDDA. The
+       climb-back is gone, settle_fall at ss_cold fell from 3.73 to 3.17 us and the kick by about
+       two thirds, for 1.2 uA and 1 to 3 degrees. The model fits its slew on the middle of the
+       swing. An 18 mV dip at the end of the rise stays, written down in design_notes.rst.
+     - settle figures rise_reversal_mv and fall_reversal_mv; model bench at ss_cold
+   * - B6
+     - The substrate under the string was tied at one 1 um tap at a corner.
+     - minor
+     - A continuous substrate tap ring around the dummy ring on its own vss strap.
+     - string DRC and LVS
+   * - B7
+     - Metal2 tap tracks covered the unit bodies unevenly.
+     - minor
+     - Every unit row carries eight full-width metal2 tracks over its bodies, live or dummy, and
+       each tap drops to its track in metal3 in a column gap.
+     - picture of the drawn string (string_layout.png)
+   * - B8
+     - The whole string current left VHIGH through a 0.2 um track and one via, and the gradient
+       bow of the placement was not recorded.
+     - minor
+     - Both ends leave on metal2 straps 12.8 um wide on 60 vias each, about 0.2 ohm by hand.
+       The new placement bows 0.405 mV per 1 % in x and 2.886 mV per 1 % in y
+       (scripts/string_gradient.py).
+     - record in design_notes.rst
+   * - B9
+     - The stability benches drove the buffer through 1 kohm, where the channel gives it about
+       64 kohm at mid-scale.
+     - minor
+     - Both benches drive the input through 76 kohm, the largest real part of the impedance at
+       sel over the 64 codes at ss_cold (73.3 kohm, model bench's switch deck) rounded up to the
+       largest Thevenin resistance plus the largest gate resistance (75.1 kohm).
+     - rows phase_margin and phase_margin_handover
+   * - B10
+     - The datasheet gave the wrong draw count and called the bandwidth flat, the model studies
+       predated the model, and the scan code passed through gates after the index flops.
+     - minor
+     - Documents corrected and both studies rerun. The scan code is loaded into its own flops
+       with the index, and only the test_mode mux stands between them and code.
+     - make model-levels and make model-mismatch records; row logic_bench
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Eight bands of one width holding 116 units each would need 555 padding dummies, about
+       36,000 um2, and a y-gradient bow of 8 mV per 1 %.
+     - serious
+     - Bands of one width with heights that follow their unit counts, and each switch-array row
+       at the height of its band.
+     - string area and gradient record in design_notes.rst; band heights printed by the layout
+       script
+   * - P2
+     - An nfet clamp of sel to VLOW puts a channel on a string with swapped ends at its code-63
+       level while VDDL is absent, and cannot pass 2.7 V from a 3.0 V gate.
+     - serious
+     - The clamp is a transmission gate from sel to the array's own t0.
+     - row vddl_off_out
+   * - P3
+     - At 1.28 MHz the 128-clock hold lasts exactly 100 us, so a read at strobe + 100 us falls
+       on the next code's edge.
+     - serious
+     - A read window from strobe + 100 us to the next strobe, with a clock of 1.1 MHz at most
+       for a 10 us aperture. The scan bench reads over a 10 us aperture from strobe + 100 us and
+       fails if the next strobe falls inside it.
+     - datasheet test procedure; rows scan and scan_out
