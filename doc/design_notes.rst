@@ -102,6 +102,58 @@ Undershoot after the full-scale fall
    reads no excursion on either edge. Scratch runs at ff_hot gave 95 mV of undershoot with a
    60 x 60 um capacitor and none with 64 x 64 um, so 65 x 65 um keeps about 10% in hand.
 
+Climb-back and kick of the full-scale fall
+   At ss_cold the fall from code 63 to 0 climbed back by 98 mV about 0.8 us after the edge
+   (2.192 to 2.289 V) and began with a move of 33 mV above 2.7 V (signoff sim settle at ss_cold
+   on commit e277811, extracted string, schematic blocks). A deck of the buffer alone driven
+   through 1 kohm showed both, so neither comes from the decoders.
+
+   When sel falls, ntp drops from 2.49 to 1.81 V within 25 ns. The gate of XMsw (144/8 um)
+   pulled vbn from 1.20 to 0.58 V and vbc from 1.38 to 0.76 V with it, so XMd1 and XMd2 turned
+   off, nc1 and nc2 fell to a few mV and nb rose to 1.85 V. vbn came back only as fast as the
+   current of XMrn recharged that gate, and as vbc returned XMd2 pulled out1 down by 90 mV and
+   XMo drove 87 uA against the 56 uA of the sink. XMsw now takes its gate from vbh, a copy of
+   the XMrn and XMvn branch (XMrh, XMvh) with 1 pF of MIM capacitor, so the cascode bias stays
+   within 60 mV through the edge.
+
+   The kick is the channel charge of XMp1, which turns on from cut-off as sel falls. Part of it
+   is drawn from nc2 and through XMd2 from out1, which fell from 1.78 to 1.63 V while XMo drove
+   up to 321 uA into the line. About 2 pF of MIM capacitor from out1 to VDDA (XCo) now limits
+   the dip of out1 to 59 mV and XMo to 132 uA.
+
+   ========== ============ ============ ============ ============== ==============
+   Corner     rise_us      fall_us      fall kick    rise reversal  fall reversal
+   ========== ============ ============ ============ ============== ==============
+   ss_cold    2.99 / 3.03  3.73 / 3.17  32.9 / 9.7   17.9 / 17.7    98.0 / 0
+   tt         1.88 / 1.89  2.03 / 1.95  57.5 / 17.0  18.9 / 18.6    0 / 0
+   ff_hot     1.19 / 1.19  1.28 / 1.16  76.9 / 27.0  15.1 / 10.5    0 / 3.7
+   ========== ============ ============ ============ ============== ==============
+
+   The table gives before and after (mV except times), signoff sim settle on commits e277811
+   and 0cb5b7e. The change costs 1.2 uA of VDDA current at tt (155.6 against 154.4 uA in
+   signoff sim supply), about 1,450 um2 of MIM capacitor and 1 to 3 degrees of phase margin
+   (pm_sweep with the 76 kohm source at ff_hot 68.6 against 69.5 degrees). Headroom, offset and
+   levels at tt did not move (154.6 mV, 0.10 mV at 0.5 V nominal, 1.881 mV).
+
+Dip at the end of the rise
+   The rise still falls back by 18 mV at ss_cold and 19 mV at tt just before it settles. Above
+   the handover XMn1 draws about 10 uA from na2, a little more than the 9.7 uA of XMf2, so XMc2
+   cuts off and na2 falls to 1.35 V. When the slew ends, XMc2 turns back on and out1 rises by
+   30 mV. An XMtn of 40 um in place of 48 um removes the dip but adds 0.31 us to the rise at
+   ss_cold in the buffer-alone deck, so it was not taken. At ff_hot the largest reversal of the
+   rise (10.5 mV) comes at its start instead, and its cause was not traced.
+
+Source resistance of the stability benches
+   The stability and pm_sweep benches drove the buffer through 1 kohm, where the channel's sel
+   sees the tap's Thevenin resistance plus the tap and column gates. The model bench's switch
+   deck at ss_cold reads the real part of the impedance at sel at 1 Hz for each code. The
+   largest is 73.3 kohm at code 49, against 63.0 kohm at tt and 55.4 kohm at ff_hot. The largest
+   Thevenin resistance (66.6 kohm, a quarter of the 266.4 kohm string, code 46) plus the
+   largest gate resistance (8.5 kohm, code 50) is 75.1 kohm, so both benches now use a plain
+   76 kohm resistor as the bench's source. The lowest margins with it are 69.4 degrees in
+   stability (ff_hot, 30 pF, 1.5 V) and 68.6 degrees in pm_sweep (ff_hot, 30 pF, 1.4 V), against
+   89.7 and 88.8 degrees with 1 kohm.
+
 Levels still moving at the end of their hold
    In the levels run at ss_cold, codes 37 and 38 moved by 1.1 and 1.5 mV in the last
    microsecond of their 2 us hold, and a rerun of the first cut with 6 us holds moved code 37's
@@ -415,6 +467,14 @@ Model bench over its CPU budget
    commit db2ee8e 156 to 168 s. Most of it is the switch array's 64 operating points with their
    ac runs and the 40 us channel transient. The whole CI run still ends well inside 30 minutes,
    so the bench was left as it is.
+
+Slew fitted on the steady part of the step
+   The model took its slew rates as the mean between 0.8 and 2.2 V, which folded the climb-back
+   into the fall, so SR- at ss_cold read 0.746 V/us against a ramp of 0.93 V/us. The rate is now
+   the median slope between 20 % and 80 % of the swing. At ss_cold the model bench reads SR+
+   0.984 and SR- 0.972 V/us on commit 0cb5b7e (0.913 and 0.746 before), and the same fit on the
+   channel's fall reads 0.972 V/us. The rise has two slopes, about 0.79 V/us below the handover
+   and 1.0 V/us above it, and the fit takes the longer part.
 
 Fall kick missing from the step response
    The model's full-scale fall is 11 % fast at tt and 17 % fast at ff_hot against the settle
