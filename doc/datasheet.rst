@@ -86,6 +86,9 @@ the tap itself, unbuffered, so a tester sees string and switch faults directly. 
 loaded only by the tester, because its 100 pF is charged through the string's own resistance.
 While VDDL is below about 1 V, a VDDL-present detector holds every row and column select and the
 test gate off, so an unpowered logic supply cannot join VLOW to VHIGH through the switch array.
+A small transmission gate in the switch array then holds the buffer input at the array's own
+code-0 tap, so OUT sits at VLOW, the darkest level, instead of a grey that drifts with leakage
+(row vddl_off_out).
 
 Electrical characteristics
 --------------------------
@@ -94,7 +97,7 @@ Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 
 high resistors and capacitors) and ff_hot (3.6 V, 85 C, low resistors and capacitors), or over
 30 fixed-seed mismatch samples at tt where the row says so. All come from one clean-clone run of
 the project's CI (``make records`` and ``make check``, which runs ``signoff run`` on
-signoff/nikgam.toml and signoff/string.toml) at commit db2ee8e on 2026-12-24, whose verdict was
+signoff/nikgam.toml and signoff/string.toml) at commit 2b00cd1 on 2026-12-24, whose verdict was
 SIGNOFF PASS for both configurations. "Extracted string" means that the string was simulated
 from its drawn layout with its wiring capacitance, and the other blocks from their schematics.
 
@@ -111,20 +114,20 @@ from its drawn layout with its wiring capacitance, and the other blocks from the
    * - levels_tt
      - largest abs(OUT - law), 64 codes
      - 15 mV max
-     - 1.881 mV
+     - 1.887 mV
      - tt
      - transistors, extracted string
    * - levels
      - the same at every corner
      - 15 mV max
-     - 1.907 mV
+     - 1.912 mV
      - ff_hot
      - transistors, extracted string
    * - levels_mismatch
      - the same in 30 mismatch samples
      - 15 mV max
-     - 3.386 mV
-     - tt, sample 28
+     - 4.489 mV
+     - tt, sample 11
      - transistors, extracted string
    * - monotonic
      - smallest step between adjacent codes
@@ -135,31 +138,31 @@ from its drawn layout with its wiring capacitance, and the other blocks from the
    * - monotonic_mismatch
      - the same in 30 mismatch samples
      - 0 mV min
-     - 1.481 mV
-     - tt, sample 26
+     - 1.479 mV
+     - tt, sample 7
      - transistors, extracted string
    * - tap_table
      - largest abs(tap - law), string alone
      - 4 mV max
-     - 1.786 mV
+     - 1.785 mV
      - ss_cold
      - extracted string
    * - offset
      - buffer OUT - IN, mean +/- 3 sigma of 30
      - +/-7 mV
-     - 4.607 mV
+     - 3.901 mV
      - tt, 0.5 V
      - schematic buffer and bias
    * - phase_margin
-     - five inputs, 5 and 30 pF
+     - five inputs, 5 and 30 pF, 76 kohm source
      - 55 deg min
-     - 89.7 deg
+     - 69.4 deg
      - ff_hot, 30 pF, 1.5 V
      - schematic buffer and bias
    * - phase_margin_handover
-     - input swept in 25 mV steps
+     - input swept in 25 mV steps, 76 kohm source
      - 55 deg min
-     - 88.8 deg
+     - 68.6 deg
      - ff_hot, 30 pF
      - schematic buffer and bias
    * - headroom
@@ -171,37 +174,43 @@ from its drawn layout with its wiring capacitance, and the other blocks from the
    * - settle_rise
      - code 0 to 63 into 30 pF, 2 mV band
      - 5 us max
-     - 2.99 us
+     - 3.03 us
      - ss_cold
      - transistors, extracted string
    * - settle_fall
      - code 63 to 0 into 30 pF, 2 mV band
      - 5 us max
-     - 3.73 us
+     - 3.17 us
      - ss_cold
      - transistors, extracted string
    * - test_pin
-     - abs(TEST - tap) 100 us after the strobe
+     - abs(TEST - unloaded tap) 100 us after the strobe
      - 1 mV max
-     - 0.073 mV
+     - 0.0029 mV
      - tt
      - transistors, extracted string
    * - scan
-     - abs(TEST - tap) at the reads of a clocked scan
+     - abs(TEST - unloaded tap) at the reads of a clocked scan
      - 1 mV max
-     - 0.00012 mV
+     - 0.00014 mV
+     - tt
+     - sequencer RTL with transistors, extracted string
+   * - scan_out
+     - abs(OUT - law) at the same reads
+     - 15 mV max
+     - 1.363 mV
      - ff_hot
      - sequencer RTL with transistors, extracted string
    * - supply_current
      - VDDA current, string excluded
      - 220 uA max
-     - 154.4 uA
+     - 155.6 uA
      - tt
      - transistors, extracted string
    * - startup
      - VDDA up to bias within 5 %
      - 10 us max
-     - 0.142 us
+     - 0.170 us
      - tt
      - schematic bias and buffer
    * - startup_current
@@ -213,20 +222,26 @@ from its drawn layout with its wiring capacitance, and the other blocks from the
    * - vddl_off
      - excess VHIGH current with VDDL at 0
      - 0.5 uA max
-     - 5.6e-6 uA
+     - 5.7e-6 uA
      - ss_cold
+     - transistors, extracted string
+   * - vddl_off_out
+     - abs(OUT - VLOW) with VDDL at 0
+     - 5 mV max
+     - 0.128 mV
+     - ff_hot
      - transistors, extracted string
    * - model_agreement
      - abs(model - transistors) at code 32
      - 3 mV max
-     - 0.0087 mV
+     - 0.0052 mV
      - ss_cold
      - model against transistors, extracted string
    * - noise (stretch)
      - OUT noise at code 46, 1 Hz to 1 MHz
      - 150 uV max
-     - 51.2 uV
-     - tt
+     - 52.8 uV
+     - ss_cold
      - .noise, on switches as 4kT Ron
    * - logic_bench
      - sequencer mismatches against its reference
@@ -249,18 +264,21 @@ from its drawn layout with its wiring capacitance, and the other blocks from the
    * - flow_setup
      - worst setup slack, 20 ns, 5 % derate
      - 0 ns min
-     - 3.633 ns
+     - 3.717 ns
      - slow and fast
      - routed sequencer, OpenROAD
    * - flow_hold
      - worst hold slack, 5 % derate
      - 0 ns min
-     - 0.098 ns
+     - 0.106 ns
      - slow and fast
      - routed sequencer, OpenROAD
 
-The settle bench also prints the largest excursion beyond the final level, under 0.001 mV on
-both edges at every corner. The model's own studies of every level, every code-to-code
+The rows vddl_off_out, scan_out, phase_margin_handover, headroom and vddl_off are the project's
+own. The stability rows drive the buffer through 76 kohm, the largest resistance that sel sees
+in the channel (tap plus tap and column gates at ss_cold, rounded up). The settle bench also
+prints the largest excursion beyond the final level, under 0.001 mV on both edges at every
+corner. The model's own studies of every level, every code-to-code
 transition and 100,000 mismatch draws are outside CI and are given in model_results.rst.
 
 Power-up order
@@ -288,7 +306,7 @@ No row judges it. Its figures below were made by ``make records`` in the CI run 
    * - of which out of the VDDA pin
      - 9.13 mA
      - 8.89 mA
-     - 9.50 mA
+     - 9.49 mA
    * - current into VHIGH once VDDA is up
      - 10.0 uA
      - 9.0 uA
@@ -297,36 +315,61 @@ No row judges it. Its figures below were made by ``make records`` in the CI run 
 VDDL can come up in either order with VDDA, because the VDDL-present detector keeps the switch
 array off until VDDL passes about 1 V (row vddl_off).
 
+Full-scale steps
+----------------
+
+On a full-scale fall the buffer first moves OUT briefly upward, by 9.7 mV at ss_cold, 16.8 mV at
+tt and 26.9 mV at ff_hot, within about 25 ns of the code edge, while the pmos input pair turns
+on and draws its channel charge from the folding stage. OUT then slews down at the sink current,
+about 0.97 V/us at ss_cold, with no reversal during the ramp at ss_cold and tt (3.7 mV at ff_hot)
+and no excursion beyond the final level. The rising step slews at about 0.8 V/us below the tail
+handover (near 1.2 V) and 1.0 V/us above it at ss_cold, and falls back by up to 19 mV just before
+it settles, as the folding node recovers. The settle bench prints these moves as rise_kick_mv,
+fall_kick_mv, rise_reversal_mv and fall_reversal_mv. The figures come from the CI run named above
+(transistors, extracted string).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Full-scale step
+     - tt
+     - ss_cold
+     - ff_hot
+   * - code 0 to 63, settling to 2 mV
+     - 1.89 us
+     - 3.03 us
+     - 1.19 us
+   * - code 63 to 0, settling to 2 mV
+     - 1.95 us
+     - 3.17 us
+     - 1.16 us
+   * - code 0 to 63, wrong-way move at the start
+     - 0.08 mV
+     - 0.07 mV
+     - 4.15 mV
+   * - code 63 to 0, wrong-way move at the start
+     - 16.8 mV
+     - 9.7 mV
+     - 26.9 mV
+   * - code 0 to 63, largest reversal
+     - 18.9 mV
+     - 17.9 mV
+     - 11.1 mV
+   * - code 63 to 0, largest reversal
+     - 0 mV
+     - 0 mV
+     - 3.7 mV
+
 Code-change glitch
 ------------------
 
 A code change that crosses a row, or changes d3 and so the column inversion, can select a
 distant tap for a few nanoseconds while the decoders settle. OUT then moves briefly against the
 direction of the step before it settles. The levels bench prints the largest such move over its
-63 single-code steps upward (glitch_mv, at the code stepped to), and the settle bench prints the
-wrong-way move at the start of each full-scale step (rise_kick_mv and fall_kick_mv). The figures
-below come from the CI run named above (transistors, extracted string).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 52 16 16 16
-
-   * - Wrong-way move of OUT
-     - tt
-     - ss_cold
-     - ff_hot
-   * - largest over the single-code steps
-     - 39.0 mV (code 32)
-     - 15.6 mV (code 40)
-     - 21.5 mV (code 40)
-   * - code 0 to 63
-     - 0.10 mV
-     - 0.09 mV
-     - 5.19 mV
-   * - code 63 to 0
-     - 57.5 mV
-     - 32.9 mV
-     - 76.9 mV
+63 single-code steps upward (glitch_mv, at the code stepped to): 36.3 mV at code 32 at tt,
+12.4 mV at code 40 at ss_cold and 17.9 mV at code 40 at ff_hot in the CI run named above
+(transistors, extracted string).
 
 The step from 31 to 32 changes every bit, and the step from 39 to 40 changes d3:d0 together, so
 both move to the next row while the column inversion flips. Every such excursion is inside the
@@ -495,8 +538,7 @@ phase margin PM of the loop gain at 1.5 V:
 
    GBW = \frac{f_c}{\sin PM}, \qquad p_2 = f_c \tan PM
 
-A margin of 90 degrees or more, as the nulling resistor gives here, leaves a single pole, and
-the model then has no p2. Output noise at code 46 is the tap's own noise and 4kT R_on of the on
+A margin of 90 degrees or more leaves a single pole, and the model then has no p2. Output noise at code 46 is the tap's own noise and 4kT R_on of the on
 switches through the sel pole, plus the buffer's input-referred noise, both through the closed
 loop H:
 
@@ -544,19 +586,19 @@ runs with the extracted string and schematic buffer, bias and switch array):
      - 2.03 / 3.70
    * - C_sw,32 + C_in
      - pF
-     - 1.62
-     - 1.70
-     - 1.50
+     - 1.76
+     - 1.84
+     - 1.64
    * - tau_32 / largest tau
      - ns
-     - 71.2 / 127.8
-     - 82.8 / 139.8
-     - 58.6 / 112.5
+     - 77.3 / 136.0
+     - 89.7 / 148.6
+     - 64.0 / 119.5
    * - E(V) over 0.3 to 2.7 V
      - mV
      - 0.038 to 0.103
      - 0.031 to 0.094
-     - 0.054 to 0.128
+     - 0.058 to 0.128
    * - smallest dc loop gain
      - dB
      - 115.3
@@ -564,34 +606,34 @@ runs with the extracted string and schematic buffer, bias and switch array):
      - 108.1
    * - f_c at 1.5 V (30 pF)
      - MHz
-     - 1.552
-     - 1.170
-     - 2.539
+     - 1.592
+     - 1.189
+     - 2.686
    * - PM at 1.5 V / smallest of five
      - deg
-     - 90.5 / 90.4
-     - 91.6 / 89.9
-     - 89.7 / 89.7
+     - 85.5 / 85.5
+     - 86.8 / 85.3
+     - 80.3 / 80.3
    * - GBW
      - MHz
-     - 1.552
-     - 1.170
-     - 2.539
+     - 1.597
+     - 1.191
+     - 2.724
    * - p_2
      - MHz
-     - none (PM >= 90)
-     - none (PM >= 90)
-     - 566
-   * - SR+ / SR-
+     - 20.1
+     - 21.5
+     - 15.8
+   * - SR+ / SR-, median slope from 20 to 80 % of the step
      - V/us
-     - 1.60 / 1.76
-     - 0.91 / 0.75
-     - 2.98 / 3.44
+     - 1.72 / 1.74
+     - 0.98 / 0.97
+     - 2.77 / 3.36
    * - output noise at code 46
      - uV rms
-     - 49.6
-     - 48.5
-     - 47.2
+     - 50.8
+     - 50.8
+     - 47.6
    * - worst level error, model
      - mV
      - 1.889
@@ -600,13 +642,13 @@ runs with the extracted string and schematic buffer, bias and switch array):
    * - code 32, model / transistors
      - V
      - 0.84065 / 0.84065
-     - 0.84059 / 0.84060
-     - 0.84074 / 0.84074
+     - 0.84059 / 0.84059
+     - 0.84074 / 0.84075
    * - abs(model - transistors), code 32
      - mV
      - 0.0018
-     - 0.0087
-     - 0.0021
+     - 0.0052
+     - 0.0011
 
 The tap's noise at code 46 reads 4kT R_th to within 0.001 % at every corner, so the string adds
 only thermal noise. The loop-gain figures are for 30 pF on OUT.
@@ -617,7 +659,7 @@ Figures
 The figures are drawn by ``make plots`` (scripts/plot_datasheet.py and scripts/plot_string.py)
 from the run folders of the last ``signoff run signoff/nikgam.toml`` and from the built layout.
 The script refuses a run whose inputs differ from the checkout, and each figure names the run
-and commit below its axes. The figures here come from the CI run of commit db2ee8e.
+and commit below its axes. The figures here come from the CI run of commit 2b00cd1.
 
 .. figure:: levels.png
 
@@ -640,4 +682,5 @@ and commit below its axes. The figures here come from the CI run of commit db2ee
 
 .. figure:: string_layout.png
 
-   The drawn string, 114.1 x 183.2 um, with its ring of dummy units.
+   The drawn string, 103.5 x 270.8 um, in eight bands inside its ring of dummy units and its
+   substrate tap ring, built by ``make layout`` at commit cc43aa1.
