@@ -25,56 +25,63 @@ supply VDDL through level shifters.
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` (`make records`, then `make check`,
-which runs `signoff run` on signoff/nikgam.toml and signoff/string.toml) on commit db2ee8e, on
+which runs `signoff run` on signoff/nikgam.toml and signoff/string.toml) on commit 2b00cd1, on
 2026-12-24. The string is simulated from its Magic layout, extracted with capacitance only, in
 every channel bench, in the taps bench and in the model's block runs. The buffer, bias,
 interface and switch array are simulated from their schematics. Each figure is the worst over
 the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high resistors and capacitors) and ff_hot
 (3.6 V, 85 C, low resistors and capacitors), or over 30 fixed-seed mismatch samples at tt where
-the row says so. The verdict was SIGNOFF PASS for both configurations. The CI run took 851 s on
-8 cores.
+the row says so. The verdict was SIGNOFF PASS for both configurations. The CI run took 1,063 s
+on 8 cores, while the model studies ran beside it on two more.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| levels_tt, largest abs(OUT - law) | 15 mV max | 1.881 mV | tt | extracted string, schematic blocks | met |
-| levels | 15 mV max | 1.907 mV | ff_hot | extracted string, schematic blocks | met |
-| levels_mismatch | 15 mV max | 3.386 mV | tt, sample 28 | extracted string, schematic blocks | met |
+| levels_tt, largest abs(OUT - law) | 15 mV max | 1.887 mV | tt | extracted string, schematic blocks | met |
+| levels | 15 mV max | 1.912 mV | ff_hot | extracted string, schematic blocks | met |
+| levels_mismatch | 15 mV max | 4.489 mV | tt, sample 11 | extracted string, schematic blocks | met |
 | monotonic, smallest step | 0 mV min | 1.498 mV | ss_cold | extracted string, schematic blocks | met |
-| monotonic_mismatch | 0 mV min | 1.481 mV | tt, sample 26 | extracted string, schematic blocks | met |
-| tap_table, string alone | 4 mV max | 1.786 mV | ss_cold | extracted string | met |
-| offset, mean +/- 3 sigma of 30 | +/-7 mV | 4.607 mV | tt, 0.5 V | schematic buffer and bias | met |
-| phase_margin, 5 inputs, 5 and 30 pF | 55 deg min | 89.7 deg | ff_hot, 30 pF, 1.5 V | schematic buffer and bias | met |
-| phase_margin_handover, 25 mV input sweep | 55 deg min | 88.8 deg | ff_hot, 30 pF | schematic buffer and bias | met |
+| monotonic_mismatch | 0 mV min | 1.479 mV | tt, sample 7 | extracted string, schematic blocks | met |
+| tap_table, string alone | 4 mV max | 1.785 mV | ss_cold | extracted string | met |
+| offset, mean +/- 3 sigma of 30 | +/-7 mV | 3.901 mV | tt, 0.5 V | schematic buffer and bias | met |
+| phase_margin, 5 inputs, 5 and 30 pF, 76 kohm source | 55 deg min | 69.4 deg | ff_hot, 30 pF, 1.5 V | schematic buffer and bias | met |
+| phase_margin_handover, 25 mV input sweep, 76 kohm source | 55 deg min | 68.6 deg | ff_hot, 30 pF | schematic buffer and bias | met |
 | headroom, smallest Vds - Vdsat in the buffer | 100 mV min | 119.4 mV | ss_cold, 0.3 V | schematic buffer and bias | met |
-| settle_rise, code 0 to 63 | 5 us max | 2.99 us | ss_cold | extracted string, schematic blocks | met |
-| settle_fall, code 63 to 0 | 5 us max | 3.73 us | ss_cold | extracted string, schematic blocks | met |
-| test_pin, 100 us after the strobe | 1 mV max | 0.073 mV | tt | extracted string, schematic blocks | met |
-| scan, sequencer RTL through d_cosim, codes 0, 63, 1 | 1 mV max | 0.00012 mV | ff_hot | RTL in Icarus, extracted string, schematic blocks | met |
-| supply_current, VDDA, string excluded | 220 uA max | 154.4 uA | tt | extracted string, schematic blocks | met |
-| startup time | 10 us max | 0.142 us | tt | schematic bias and buffer | met |
+| settle_rise, code 0 to 63 | 5 us max | 3.03 us | ss_cold | extracted string, schematic blocks | met |
+| settle_fall, code 63 to 0 | 5 us max | 3.17 us | ss_cold | extracted string, schematic blocks | met |
+| test_pin, abs(TEST - unloaded tap) 100 us after the strobe | 1 mV max | 0.0029 mV | tt | extracted string, schematic blocks | met |
+| scan, abs(TEST - unloaded tap) at the reads, sequencer RTL through d_cosim, codes 0, 63, 1 | 1 mV max | 0.00014 mV | tt | RTL in Icarus, extracted string, schematic blocks | met |
+| scan_out, abs(OUT - law) at the same reads | 15 mV max | 1.363 mV | ff_hot | RTL in Icarus, extracted string, schematic blocks | met |
+| supply_current, VDDA, string excluded | 220 uA max | 155.6 uA | tt | extracted string, schematic blocks | met |
+| startup time | 10 us max | 0.170 us | tt | schematic bias and buffer | met |
 | startup_current | 0.5 uA min | 9.61 uA | ss_cold | schematic bias and buffer | met |
-| vddl_off, mean excess VHIGH current of the first microsecond | 0.5 uA max | 5.6e-6 uA | ss_cold | extracted string, schematic blocks | met |
-| model_agreement, abs(model - transistors) at code 32 | 3 mV max | 0.0087 mV | ss_cold | model from block runs against the channel | met |
-| noise at code 46 (stretch), on switches as 4kT Ron | 150 uV max | 51.2 uV | tt | .noise estimate, extracted string, schematic blocks | met |
+| vddl_off, mean excess VHIGH current of the first microsecond | 0.5 uA max | 5.7e-6 uA | ss_cold | extracted string, schematic blocks | met |
+| vddl_off_out, abs(OUT - t0) with VDDL at 0 | 5 mV max | 0.128 mV | ff_hot | extracted string, schematic blocks | met |
+| model_agreement, abs(model - transistors) at code 32 | 3 mV max | 0.0052 mV | ss_cold | model from block runs against the channel | met |
+| noise at code 46 (stretch), on switches as 4kT Ron | 150 uV max | 52.8 uV | ss_cold | .noise estimate, extracted string, schematic blocks | met |
 | logic_bench, mismatches against the reference model | 0 max | 0 | no corner | sequencer RTL in Icarus | met |
 | logic_reset, X or Z outputs after reset | 0 max | 0 | no corner | sequencer RTL in Icarus | met |
 | flow_violations, routing DRC and antenna | 0 max | 0 | slow and fast Liberty | routed sequencer, OpenROAD | met |
-| flow_setup, 20 ns with a 5% derate | 0 ns min | 3.633 ns | slow and fast Liberty | routed sequencer, OpenROAD | met |
-| flow_hold, with a 5% derate | 0 ns min | 0.098 ns | slow and fast Liberty | routed sequencer, OpenROAD | met |
+| flow_setup, 20 ns with a 5% derate | 0 ns min | 3.717 ns | slow and fast Liberty | routed sequencer, OpenROAD | met |
+| flow_hold, with a 5% derate | 0 ns min | 0.106 ns | slow and fast Liberty | routed sequencer, OpenROAD | met |
 
-The rows headroom, phase_margin_handover, vddl_off and scan are the project's own, and tap_table
-is held a second time in signoff/string.toml, where it runs beside the string's DRC (KLayout and
-Magic), LVS and extraction. The settle bench also prints the largest excursion beyond the final
-level, under 0.001 mV on both edges at every corner in the same run.
+The rows headroom, phase_margin_handover, vddl_off, vddl_off_out, scan and scan_out are the
+project's own, and tap_table is held a second time in signoff/string.toml, where it runs beside
+the string's DRC (KLayout and Magic), LVS and extraction. The stability rows drive the buffer
+through 76 kohm, the largest resistance that sel sees in the channel. The settle bench also
+prints the largest excursion beyond the final level, under 0.001 mV on both edges at every
+corner in the same run.
 
 The planted faults are patches that signoff applies to a copy, and the run above caught each of
 them: xor_from_d4 (column XORs fed from d4) by levels_tt at 460.7 mV, detector_sense_on_vdda
-(the VDDL detector's sense gate on VDDA) by vddl_off at 3.80 to 5.17 uA, open_tap1_nmos (tap
-1's nfet held off) by scan at 784 to 990 mV, unequal_pmos_pair (one device of the buffer's pmos
-input pair at w=46 instead of 64) by levels at 32.6 to 61.7 mV, scan_without_inversion (the
-scan index counting upward) by logic_bench with 30,604 mismatches, and tap_strap_entry_head
-(each tap strapped to the wrong head of its segment) by the string's LVS. The model bench at tt
-on a copy with unequal_pmos_pair moved its code-32 level by 41 mV (doc/design_notes.rst).
+(the VDDL detector's sense gate on VDDA) by vddl_off at 3.97 to 5.35 uA, clamp_gates_swapped
+(the gates of the sel clamp swapped, so sel floats while en is low) by vddl_off_out at 1,199 to
+1,349 mV, open_tap1_nmos (tap 1's nfet held off) by scan at 784 to 990 mV, unequal_pmos_pair
+(one device of the buffer's pmos input pair at w=46 instead of 64) by levels at 32.6 to
+61.7 mV, scan_without_inversion (the scan losing its inversion of odd steps) by logic_bench
+with 30,604 mismatches, and tap_strap_entry_head (each tap strapped to the wrong head of its
+segment) by the string's LVS. On a copy with unequal_pmos_pair, the scan bench at tt read OUT
+42.8 mV from the law (row scan_out), and the model bench at tt moved its code-32 level by
+41 mV (doc/design_notes.rst).
 
 ### Records
 
@@ -84,10 +91,12 @@ benches:
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | vhigh_unpowered, current into VHIGH with VDDA at 0 | 9.19 mA | 8.94 mA | 9.55 mA |
-| vhigh_unpowered, of which back out of the VDDA pin | 9.13 mA | 8.89 mA | 9.50 mA |
+| vhigh_unpowered, of which back out of the VDDA pin | 9.13 mA | 8.89 mA | 9.49 mA |
 | vhigh_unpowered, VHIGH current once VDDA is up | 10.0 uA | 9.0 uA | 11.3 uA |
-| levels, largest wrong-way move after a single-code step | 39.0 mV (code 32) | 15.6 mV (code 40) | 21.5 mV (code 40) |
-| settle, wrong-way move at the start of code 63 to 0 | 57.5 mV | 32.9 mV | 76.9 mV |
+| levels, largest wrong-way move after a single-code step | 36.3 mV (code 32) | 12.4 mV (code 40) | 17.9 mV (code 40) |
+| settle, wrong-way move at the start of code 63 to 0 | 16.8 mV | 9.7 mV | 26.9 mV |
+| settle, largest reversal during code 0 to 63 | 18.9 mV | 17.9 mV | 11.1 mV |
+| settle, largest reversal during code 63 to 0 | 0 mV | 0 mV | 3.7 mV |
 
 Each block's shortest bench was also run once at four crossings of the corner settings (slow
 and cold at VDDA 3.6 V, fast and hot at VDDA 3.0 V, slow at 85 C with high resistors, fast at
@@ -111,15 +120,16 @@ VHIGH and VLOW must come up after VDDA and go down before it, because VHIGH on a
 channel forward-biases the tap switches' pfet junctions. VHIGH at 2.7 V through 100 ohm then
 drives about 9 mA into the channel, nearly all of it out through the VDDA pin (record
 vhigh_unpowered). While VDDL is below about 1 V every row and column select and the test gate
-are held off.
+are held off, and a small transmission gate holds the buffer input at the switch array's own
+code-0 tap, so OUT sits at VLOW.
 
 ## Blocks
 
 | Cell | File | Contents |
 |---|---|---|
 | nikgam_string | cells/nikgam_string.spice, build/layout/nikgam_string.mag | 565 identical res_high_po units (2.85 x 4 um) in series and parallel groups, typed out by scripts/gen_string.py and drawn by scripts/draw_string.py |
-| nikgam_switch | cells/nikgam_switch.spice | 64 tap gates, 8 column gates, two 3-to-8 decoders with enable, three column XORs, generated by scripts/gen_switch.py |
-| nikgam_buffer | cells/nikgam_buffer.spice | two-stage Miller amplifier, complementary input pairs with a tail current switch, folded cascode, class-A output, Cc with nulling resistor |
+| nikgam_switch | cells/nikgam_switch.spice | 64 tap gates, 8 column gates, two 3-to-8 decoders with enable, three column XORs, the gate that holds sel at t0 while en is low, generated by scripts/gen_switch.py |
+| nikgam_buffer | cells/nikgam_buffer.spice | two-stage Miller amplifier, complementary input pairs with a tail current switch on its own reference, folded cascode, class-A output, Cc with nulling resistor |
 | nikgam_bias | cells/nikgam_bias.spice | beta multiplier on res_high_po with a start-up that is off once running |
 | nikgam_iface | cells/nikgam_iface.spice | seven level shifters, VDDL-present detector, test gate |
 | nikgam_channel | cells/nikgam_channel.spice | top that wires the five blocks |
