@@ -464,7 +464,7 @@ Model
 Model bench over its CPU budget
    The bench was budgeted at 120 s of CPU, and the CI run of commit 056d307 read 185 to 203 s
    at the three corners (cpu_s) while other simulations shared the machine, and that of
-   commit db2ee8e 156 to 168 s. Most of it is the switch array's 64 operating points with their
+   commit db2ee8e 156 to 168 s (149 to 158 s on commit 2b00cd1). Most of it is the switch array's 64 operating points with their
    ac runs and the 40 us channel transient. The whole CI run still ends well inside 30 minutes,
    so the bench was left as it is.
 
@@ -476,16 +476,20 @@ Slew fitted on the steady part of the step
    channel's fall reads 0.972 V/us. The rise has two slopes, about 0.79 V/us below the handover
    and 1.0 V/us above it, and the fit takes the longer part.
 
-Fall kick missing from the step response
-   The model's full-scale fall is 11 % fast at tt and 17 % fast at ff_hot against the settle
-   bench, because the transistor fall begins with a 58 to 77 mV move against its direction at
-   the code edge, which the two-pole step response has no term for. At ss_cold, which bounds
-   the settling rows, the model is within 1 %. model_results.rst says that the model's settling
-   times at tt and ff_hot are no bound for the transistors.
+Model faster than the transistors on both edges
+   The CI run of commit 2b00cd1 puts the model's full-scale steps 4 to 8 % fast on the fall and
+   6 to 10 % fast on the rise at the three corners (at ss_cold 3.028 against 3.168 us and 2.792
+   against 3.030 us). Before the buffer's fall was mended, the fall was 11 to 17 % fast at tt
+   and ff_hot because of a 58 to 77 mV wrong-way move at its start. That move is now 10 to
+   27 mV and comes from the buffer's input pair, and the model still has no term for it. The
+   rise loses more because its slope below the tail handover is slower than the median slope
+   that the model takes. model_results.rst says that the model's settling times are no bound
+   for the transistors.
 
 Offset sigma from one set of 30 samples
-   The mismatch draws take the buffer offset from 30 fixed-seed samples, whose sigma at low
-   inputs (1.44 mV) lies at the high end, since a second set read 1.03 mV. The model's worst
-   level error of 30 draws has a median of 4.86 mV, against 3.39 mV for the channel's 30
-   samples. The draws are kept on the 30 samples of the design review, and the study reads as
-   a pessimistic bound.
+   The mismatch draws take the buffer offset from 30 fixed-seed samples. The set behind the
+   study of commit ff9c217 gave 1.44 mV at low inputs, at the high end (a second set read
+   1.03 mV), and its worst level error of 30 draws had a median of 4.86 mV against 3.39 mV for
+   the channel's samples. The buffer's added devices changed the order of the draws, and the set
+   of commit 2b00cd1 gives 1.29 mV. Its median of 4.50 mV now sits at the channel's 4.49 mV.
+

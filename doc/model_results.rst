@@ -12,7 +12,8 @@ the extracted string, and every other block from its schematic.
 Runs
 ----
 
-Both targets were run once on commit ff9c217, on two cores. The draws use the numpy seed 2212
+Both targets were run once on commit 2b00cd1, on two cores, while a clean-clone CI run of the
+same commit took the other cores, so their wall times read long. The draws use the numpy seed 2212
 (``model.studies.SEED``), and the 30 mismatch samples of each block bench are signoff's fixed
 seeds 1 to 30.
 
@@ -27,14 +28,14 @@ seeds 1 to 30.
    * - make model-levels
      - ``signoff sim signoff/nikgam.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2``,
        then ``python3 -m model.studies levels`` on the three model_parameters.json files
-     - 6 min 4 s
-     - 9 min 15 s
+     - 5 min 52 s
+     - 7 min 49 s
    * - make model-mismatch
      - ``signoff sim signoff/nikgam.toml`` with the bench ``model`` at tt, ``taps`` at tt with
        ``--samples 30`` and ``offset`` at tt with ``--samples 30`` at 13 inputs, then
        ``python3 -m model.studies mismatch``
-     - 6 min 4 s
-     - 8 min 59 s
+     - 7 min 24 s
+     - 11 min 21 s
 
 Each target prints its figures and writes them to build/model/levels.txt or
 build/model/mismatch.txt. The levels target also keeps the 64 levels and the 4,032 settling times
@@ -59,7 +60,7 @@ run is 10 us long in 2 ns steps, and a transition still outside the band at its 
 target. Halving the step moved no settling time by more than 3 ns and the slowest of each corner
 by at most 0.18 % (ff_hot), so the 2 ns step is kept.
 
-.. list-table:: Model, make model-levels on commit ff9c217
+.. list-table:: Model, make model-levels on commit 2b00cd1
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -76,46 +77,46 @@ by at most 0.18 % (ff_hot), so the 2 ns step is kept.
      - 1.499 mV (4)
      - 1.499 mV (1)
    * - Slowest transition
-     - 0 to 63, 1.828 us
-     - 63 to 0, 3.732 us
-     - 0 to 63, 1.092 us
+     - 63 to 0, 1.820 us
+     - 63 to 0, 3.028 us
+     - 0 to 63, 1.120 us
    * - Code 0 to 63
-     - 1.828 us
-     - 3.010 us
-     - 1.092 us
+     - 1.700 us
+     - 2.792 us
+     - 1.120 us
    * - Code 63 to 0
-     - 1.812 us
-     - 3.732 us
-     - 1.060 us
+     - 1.820 us
+     - 3.028 us
+     - 1.070 us
    * - Median of the 4,032 transitions
-     - 0.857 us
-     - 1.287 us
-     - 0.614 us
+     - 0.856 us
+     - 1.193 us
+     - 0.618 us
    * - Transitions over 5 us
      - 0
      - 0
      - 0
    * - code32_err_mv of the model bench
      - 0.0018 mV
-     - 0.0087 mV
-     - 0.0021 mV
+     - 0.0052 mV
+     - 0.0011 mV
    * - Buffer gbw at 1.5 V, phase margin
-     - 1.552 MHz, 90.5 deg
-     - 1.171 MHz, 91.6 deg
-     - 2.539 MHz, 89.7 deg
+     - 1.597 MHz, 85.5 deg
+     - 1.191 MHz, 86.8 deg
+     - 2.724 MHz, 80.3 deg
    * - Slew rate, rise and fall
-     - 1.604, 1.756 V/us
-     - 0.913, 0.746 V/us
-     - 2.984, 3.438 V/us
+     - 1.722, 1.740 V/us
+     - 0.984, 0.972 V/us
+     - 2.774, 3.356 V/us
    * - Largest sel time constant
-     - 127.8 ns
-     - 139.8 ns
-     - 112.5 ns
+     - 136.0 ns
+     - 148.6 ns
+     - 119.5 ns
 
 The specification holds every level within 15 mV of the law, and a step from code 0 to 63 and
 back within 2 mV after 5 us into 30 pF. The model meets both at every corner. Its worst level
 error is 1.913 mV (ff_hot, code 2), 13 % of the limit. The slowest of all 4,032 transitions is
-the full-scale fall at ss_cold, 3.732 us, which leaves 1.27 us. At ff_hot the transitions from
+the full-scale fall at ss_cold, 3.028 us, which leaves 1.97 us. At ff_hot the transitions from
 codes 1, 2 and 3 to 63 take as long as the one from code 0, and the table names the first. No
 step of any code change comes close to the limit, which the specification sets for the
 full-scale steps alone.
@@ -123,78 +124,69 @@ full-scale steps alone.
 Against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The transistor figures come from two runs. The first is the sign-off run of commit 36ac571,
-which gives the worst of the three corners for each row. The second is
-``signoff sim signoff/nikgam.toml levels settle --corner tt,ss_cold,ff_hot --samples 0 -j 2`` on
-commit faf947a, which has the same circuit and gives each corner on its own.
+The transistor figures come from the clean-clone CI run of commit 2b00cd1, the same circuit,
+whose levels and settle benches print each corner on its own.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 12 16 22 22
+   :widths: 34 14 18 34
 
    * - Figure
      - Corner
      - Model
-     - Transistors, faf947a
-     - Sign-off run of commit 36ac571
+     - Transistors, CI run of 2b00cd1
    * - Worst level error
      - tt
      - 1.889 mV
-     - 1.881 mV
-     - 1.881 mV (levels_tt)
+     - 1.887 mV (levels_tt)
    * - Worst level error
      - ss_cold
      - 1.880 mV
-     - 1.874 mV
-     -
+     - 1.878 mV
    * - Worst level error
      - ff_hot
      - 1.913 mV
-     - 1.907 mV
-     - 1.907 mV (levels, worst corner)
+     - 1.912 mV (levels, worst corner)
    * - Smallest step
      - every corner
      - 1.499 mV
-     - 1.498 mV
      - 1.498 mV (monotonic)
    * - Code 0 to 63
      - tt
-     - 1.828 us
-     - 1.881 us
-     -
+     - 1.700 us
+     - 1.890 us
    * - Code 63 to 0
      - tt
-     - 1.812 us
-     - 2.034 us
-     -
+     - 1.820 us
+     - 1.948 us
    * - Code 0 to 63
      - ss_cold
-     - 3.010 us
-     - 2.987 us
-     - 2.99 us (settle_rise)
+     - 2.792 us
+     - 3.030 us (settle_rise)
    * - Code 63 to 0
      - ss_cold
-     - 3.732 us
-     - 3.727 us
-     - 3.73 us (settle_fall)
+     - 3.028 us
+     - 3.168 us (settle_fall)
    * - Code 0 to 63
      - ff_hot
-     - 1.092 us
-     - 1.186 us
-     -
+     - 1.120 us
+     - 1.187 us
    * - Code 63 to 0
      - ff_hot
-     - 1.060 us
-     - 1.285 us
-     -
+     - 1.070 us
+     - 1.161 us
 
 The model's worst level error is within 0.01 mV of the transistors at every corner, at the same
-code. At ss_cold, the corner that bounds the settling rows, the model is within 1 % on both
-full-scale steps. At tt and ff_hot it is faster, by 3 % and 8 % on the rise and by 11 % and 17 %
-on the fall. The transistor fall starts with a move against its direction at the code edge
-(fall_kick_mv in the same settle runs: 57.5 mV at tt, 32.9 mV at ss_cold and 76.9 mV at
-ff_hot), which the model has no term for. The model therefore finds the slowest corner and its
-full-scale steps there, but its settling times at tt and ff_hot are no bound for the transistors.
+code. Its settling times are faster than the transistors' at every corner, by 4 to 8 % on the
+fall and 6 to 10 % on the rise. The slew rates are now the median slopes between 20 % and 80 %
+of the buffer's step, and the fall rate at ss_cold (0.972 V/us) agrees with the steady slope of
+the channel's fall. The model leaves out the upward kick at the start of the fall (fall_kick_mv
+in the same settle runs: 16.8 mV at tt, 9.7 mV at ss_cold and 26.9 mV at ff_hot), which is the
+channel charge of the buffer's pmos input pair, and the dip of up to 19 mV at the end of the
+rise. The rise has a slower part below the tail handover (about 0.79 V/us at ss_cold against
+1.0 V/us above it), and the median takes the longer, faster part. The model therefore finds the
+slowest corner and its slowest full-scale step, the fall at ss_cold, but its settling times are
+no bound for the transistors.
 
 Every level
 ~~~~~~~~~~~
@@ -240,14 +232,14 @@ Code  Law at tt  OUT at tt  Error tt   Error      Error
 30    0.76978    0.77021    0.432      0.424      0.452
 31    0.80484    0.80468    -0.164     -0.171     -0.143
 32    0.84129    0.84065    -0.644     -0.652     -0.623
-33    0.87914    0.87962    0.479      0.472      0.500
+33    0.87914    0.87962    0.480      0.472      0.500
 34    0.91838    0.91858    0.201      0.194      0.223
 35    0.95904    0.95905    0.011      0.004      0.033
 36    1.00111    1.00101    -0.100     -0.108     -0.077
 37    1.04461    1.04447    -0.142     -0.150     -0.116
 38    1.08954    1.08942    -0.121     -0.131     -0.092
 39    1.13592    1.13587    -0.044     -0.055     -0.013
-40    1.18374    1.18382    0.083      0.072      0.114
+40    1.18374    1.18382    0.083      0.072      0.115
 41    1.23302    1.23327    0.254      0.244      0.284
 42    1.28376    1.28422    0.463      0.454      0.490
 43    1.33598    1.33668    0.701      0.695      0.726
@@ -281,7 +273,7 @@ Mismatch
 
 The draws combine two block runs at tt, each of 30 fixed-seed mismatch samples. The string alone
 (bench ``taps``) gives each of the 63 segments a relative sigma, from its share of the span
-between the pins. The sigmas run from 0.185 % to 0.987 %. Each draw scales every segment by
+between the pins. The sigmas run from 0.165 % to 1.02 %. Each draw scales every segment by
 (1 + sigma z) with its own normal z (``model.segment_ratios``).
 
 The buffer alone (bench ``offset``, with its bias) gives the offset at 13 inputs from 0.3 to
@@ -289,11 +281,11 @@ The buffer alone (bench ``offset``, with its bias) gives the offset at 13 inputs
 divides by the square root of 29, so the drawn offset curves have the covariance of the samples,
 including the change between 0.9 and 1.3 V where the input pairs hand over. A drawn curve is
 interpolated linearly at each tap and added to the nominal E(V) of the model bench. The mean offset of the
-samples (0.21 to 0.28 mV) is left out, because the nominal E(V) already holds the offset of the
-buffer without mismatch (0.04 to 0.10 mV at tt), and the means lie about one standard error of 30
-samples (0.16 to 0.26 mV) above it.
+samples (-0.04 to 0.01 mV) is left out, because the nominal E(V) already holds the offset of the
+buffer without mismatch (0.04 to 0.10 mV at tt), and the means lie within one standard error of 30
+samples (0.13 to 0.24 mV) of it.
 
-.. list-table:: Buffer offset of 30 samples, make model-mismatch on commit ff9c217 (schematic buffer and bias)
+.. list-table:: Buffer offset of 30 samples, make model-mismatch on commit 2b00cd1 (schematic buffer and bias)
    :header-rows: 1
    :widths: 20 20 20 20 20
 
@@ -303,38 +295,38 @@ samples (0.16 to 0.26 mV) above it.
      - Input
      - Sigma, mean
    * - 0.3 V
-     - 1.44 mV
-     - 0.278 mV
+     - 1.29 mV
+     - -0.036 mV
      - 1.7 V
-     - 0.970, 0.232 mV
+     - 0.727, +0.010 mV
    * - 0.5 V
-     - 1.44 mV
-     - 0.278 mV
+     - 1.29 mV
+     - -0.036 mV
      - 1.9 V
-     - 0.965, 0.232 mV
+     - 0.723, +0.011 mV
    * - 0.7 V
-     - 1.42 mV
-     - 0.275 mV
+     - 1.27 mV
+     - -0.035 mV
      - 2.1 V
-     - 0.960, 0.231 mV
+     - 0.720, +0.011 mV
    * - 0.9 V
-     - 1.38 mV
-     - 0.271 mV
+     - 1.23 mV
+     - -0.034 mV
      - 2.3 V
-     - 0.956, 0.230 mV
+     - 0.717, +0.011 mV
    * - 1.1 V
-     - 1.13 mV
-     - 0.242 mV
+     - 1.02 mV
+     - -0.026 mV
      - 2.5 V
-     - 0.952, 0.230 mV
+     - 0.714, +0.012 mV
    * - 1.3 V
-     - 0.848 mV
-     - 0.214 mV
+     - 0.736 mV
+     - -0.008 mV
      - 2.7 V
-     - 0.949, 0.230 mV
+     - 0.712, +0.012 mV
    * - 1.5 V
-     - 0.943 mV
-     - 0.229 mV
+     - 0.718 mV
+     - +0.007 mV
      -
      -
 
@@ -343,7 +335,7 @@ of one draw, and the smallest step the least rise between adjacent codes. The ro
 split the draws into 3,333 groups of 30, the size of a mismatch run in CI, and take the worst of
 each group.
 
-.. list-table:: Model, make model-mismatch on commit ff9c217, tt, 100,000 draws (mV)
+.. list-table:: Model, make model-mismatch on commit 2b00cd1, tt, 100,000 draws (mV)
    :header-rows: 1
    :widths: 24 8 8 8 8 8 8 8 8 8 8
 
@@ -359,81 +351,77 @@ each group.
      - 99 %
      - Greatest
    * - Worst level error
-     - 2.664
-     - 0.893
-     - 1.057
-     - 1.214
-     - 1.340
-     - 1.661
-     - 2.500
-     - 3.900
-     - 5.311
-     - 8.727
+     - 2.505
+     - 0.817
+     - 1.071
+     - 1.212
+     - 1.317
+     - 1.590
+     - 2.345
+     - 3.651
+     - 4.906
+     - 7.198
    * - Worst level error of 30 draws
-     - 4.916
-     - 0.672
-     - 3.271
-     - 3.344
-     - 3.566
-     - 4.119
-     - 4.859
-     - 5.802
-     - 6.677
-     - 8.727
+     - 4.563
+     - 0.611
+     - 3.088
+     - 3.129
+     - 3.439
+     - 3.839
+     - 4.499
+     - 5.352
+     - 6.305
+     - 7.198
    * - Smallest step
-     - 1.491
-     - 0.0054
-     - 1.462
-     - 1.471
-     - 1.477
-     - 1.484
-     - 1.491
+     - 1.492
+     - 0.0049
+     - 1.463
+     - 1.473
+     - 1.479
+     - 1.485
+     - 1.492
      - 1.498
      - 1.502
-     - 1.511
+     - 1.513
    * - Smallest step of 30 draws
-     - 1.479
-     - 0.0035
-     - 1.462
-     - 1.464
-     - 1.469
-     - 1.474
-     - 1.479
-     - 1.483
-     - 1.485
-     - 1.487
+     - 1.481
+     - 0.0033
+     - 1.463
+     - 1.466
+     - 1.471
+     - 1.476
+     - 1.481
+     - 1.484
+     - 1.486
+     - 1.489
 
-The 99.9th percentile of the worst level error is 6.321 mV. No draw comes within 6 mV of the
+The 99.9th percentile of the worst level error is 5.881 mV. No draw comes within 7 mV of the
 15 mV limit, and no step falls below 1.46 mV, so every draw is monotonic.
 
 Against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The sign-off run of commit 36ac571 gives 3.386 mV as the worst level error of the channel's 30
-mismatch samples (levels_mismatch) and 1.481 mV as their smallest step (monotonic_mismatch).
-``signoff sim signoff/nikgam.toml levels --corner tt --samples 30 -j 2`` on commit faf947a gave
-the same two figures and spread the worst level error of the samples from 1.533 to 3.386 mV,
-with a sigma of 0.578 mV.
+The clean-clone CI run of commit 2b00cd1 gives 4.489 mV as the worst level error of the channel's
+30 mismatch samples (levels_mismatch, sample 11) and 1.479 mV as their smallest step
+(monotonic_mismatch). The worst level errors of the 30 samples spread from 1.282 to 4.489 mV,
+with a mean of 2.418 mV and a sigma of 0.745 mV.
 
-The smallest step agrees with the model: 1.481 mV lies between the model's 50th and 90th
-percentile of the least of 30 draws. The worst level error does not. The channel's 3.386 mV lies
-between the 0.1st and the 1st percentile of the model's worst of 30 draws, whose median is
-4.859 mV, and the sigma of the worst error of one draw is 0.893 mV against 0.578 mV on
-transistors. The spread comes almost all from the buffer offset, because the string alone moves
-its worst tap error by a sigma of only 0.038 mV over its 30 samples (taps bench in the same
-target), so the model's tail follows the offset sigma of the 30 samples it was given. A second set of 30 offset samples
-(``signoff sim signoff/nikgam.toml offset --corner tt --samples 30 --seed 2 --at vin=0.5,2.5
--j 2`` on commit ff9c217) gave 1.03 mV at 0.5 V and 0.862 mV at 2.5 V, against 1.44 and
-0.952 mV in the samples that the model uses. A sigma from 30 samples is known only to about
-13 %, and the set behind the model lies at the high end. The model's mismatch distribution is
-therefore pessimistic for the channel, by about the ratio of those sigmas in the low codes, and
-it still keeps every draw far inside the limit.
+Both agree with the model. The channel's 4.489 mV lies at the model's median of the worst of 30
+draws (4.499 mV), its 1.479 mV between the 10th and 50th percentiles of the least of 30 draws,
+and the mean and sigma of the worst error of one sample (2.418 and 0.745 mV) lie close to the
+model's (2.505 and 0.817 mV). The spread comes almost all from the buffer offset, so the model's
+tail follows the offset sigma of the 30 samples it was given. The buffer's added devices (XMrh,
+XMvh, XCh, XCo) changed the order of signoff's mismatch draws, so these samples are another set
+than the one behind the last study, whose offset sigma at low inputs (1.44 mV) lay at the high
+end and made that study pessimistic. This set gives 1.29 mV at 0.3 V. A sigma from 30 samples is
+known only to about 13 %.
 
 Limits of the model
 -------------------
 
 The model carries no charge injection or decoding glitch at a code change, so it does not
-reproduce the wrong-way kick of the transistor fall. Its mismatch draws hold the string segments
+reproduce the upward kick at the start of the transistor fall, which the buffer's input pair
+makes, nor the dip at the end of the rise, and its slew rate is one rate for each edge. Its mismatch draws hold the string segments
 independent of each other, draw the offset from a sample covariance of rank at most 29, and
 place the offset by the nominal tap voltages. The mismatch study runs at tt alone, where the
 block benches take their samples.
