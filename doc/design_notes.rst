@@ -307,30 +307,37 @@ Crossings
 ---------
 
 Each block's shortest bench ran once at four crossings of the corner settings, outside CI, by
-``make -j4 crossings``, which calls ``signoff sim signoff/nikgam.toml BENCH --corner C --at X
---samples 0`` for each bench and crossing and collects the lines in build/crossings.txt. The
-string is the extracted layout and every other block its schematic. The ss_cold crossings keep
-VDDL at 1.62 V, so ss_cold at VDDA 3.6 V is the level shifters' hardest case. No case failed,
-so none was mended or added as a row. The offset is nominal (no mismatch), at 0.5, 1.5 and 2.5 V.
+``make -j4 crossings`` on commit 2b00cd1, which calls ``signoff sim signoff/nikgam.toml BENCH
+--corner C --at X --samples 0`` for each bench and crossing and collects the lines in
+build/crossings.txt. The string is the extracted layout and every other block its schematic.
+The ss_cold crossings keep VDDL at 1.62 V, so ss_cold at VDDA 3.6 V is the level shifters'
+hardest case. No case failed, so none was mended or added as a row. The offset is nominal (no
+mismatch), at 0.5, 1.5 and 2.5 V, and the stability bench drives the buffer through 76 kohm.
 
 =========================== ============== ============== ============== ==============
 Bench and figure            ss_cold,       ff_hot,        ss_cold,       ff_hot,
                             VDDA 3.6 V     VDDA 3.0 V     85 C           -20 C
 =========================== ============== ============== ============== ==============
 taps, err_max_mv            1.786          1.785          1.786          1.785
-startup, time_us            0.039          0.216          0.296          0
+startup, time_us            0.056          0.249          0.302          0.035
 startup, ibias_ua           9.79           25.17          15.41          15.72
-vddl_off, excess_ua         -1.1e-5        1.7e-5         1.5e-5         -1.2e-5
-stability, worst pm_deg     90.4           89.2           94.8           84.7
-stability, lowest gain_db   115.6          107.8          112.2          117.5
-headroom, margin_mv         123.2          119.8          148.8          133.0
+vddl_off, excess_ua         -1.0e-5        1.6e-5         1.6e-5         -1.2e-5
+vddl_off, out_t0_mv         0.151          0.086          0.087          0.118
+stability, worst pm_deg     77.7           69.5           79.5           68.9
+stability, lowest gain_db   115.6          107.7          112.2          117.4
+headroom, margin_mv         123.5          119.8          148.8          133.5
 offset, largest abs mV      0.150          0.085          0.086          0.118
-settle, rise_us / fall_us   2.87 / 3.59    1.25 / 1.31    2.29 / 2.40    1.49 / 1.65
-settle, over / under mV     0.000 / 0.000  0.002 / 0.000  0.000 / 0.000  1.82 / 0.000
-testmode, err_mv            0.005          0.008          0.018          0.160
-levels, err_max_mv          1.928          1.872          1.868          1.907
-levels, step_min_mv         1.499          1.499          1.499          1.498
+settle, rise_us / fall_us   2.92 / 3.10    1.26 / 1.18    2.28 / 2.32    1.51 / 1.40
+settle, over / under mV     3.08 / 0.000   0.004 / 0.000  0.000 / 0.000  8.18 / 5.12
+settle, reversal rise/fall  23.6 / 0       8.7 / 3.4      24.6 / 0       29.7 / 9.3
+testmode, err_mv            0.0045         0.0010         0.0051         0.0041
+levels, err_max_mv          1.934          1.872          1.871          1.903
+levels, step_min_mv         1.499          1.499          1.499          1.499
 =========================== ============== ============== ============== ==============
+
+The fast and cold crossing rings most: its rise overshoots by 8.2 mV and its fall undershoots by
+5.1 mV (1.8 and 0 mV before the buffer's fall was mended), both gone well inside 2 us. No row
+bounds them, and the settle rows hold there with 3.5 us in hand.
 
 The level shifters' own delay at ss_cold and VDDA 3.6 V was read from a copy of the settle deck
 that signoff wrote, with d0, a0, a0b, s0, s0b and en saved at a 0.5 ns step and run in plain

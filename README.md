@@ -100,8 +100,8 @@ benches:
 
 Each block's shortest bench was also run once at four crossings of the corner settings (slow
 and cold at VDDA 3.6 V, fast and hot at VDDA 3.0 V, slow at 85 C with high resistors, fast at
--20 C with low resistors) by `make -j4 crossings`, outside CI. Every row held there, and
-doc/design_notes.rst records the figures. The model's studies of all 64 levels, all 4,032
+-20 C with low resistors) by `make -j4 crossings` on commit 2b00cd1, outside CI. Every row
+held there, and doc/design_notes.rst records the figures. The model's studies of all 64 levels, all 4,032
 code-to-code transitions and 100,000 mismatch draws are in doc/model_results.rst.
 
 ## Ports
