@@ -336,8 +336,9 @@ levels, step_min_mv         1.499          1.499          1.499          1.499
 =========================== ============== ============== ============== ==============
 
 The fast and cold crossing rings most: its rise overshoots by 8.2 mV and its fall undershoots by
-5.1 mV (1.8 and 0 mV before the buffer's fall was mended), both gone well inside 2 us. No row
-bounds them, and the settle rows hold there with 3.5 us in hand.
+5.1 mV (1.8 and 0 mV before the buffer's fall was mended), both back inside the 2 mV band by
+the settling times of 1.51 and 1.40 us. No row bounds them, and the settle rows hold there with
+3.5 us in hand.
 
 The level shifters' own delay at ss_cold and VDDA 3.6 V was read from a copy of the settle deck
 that signoff wrote, with d0, a0, a0b, s0, s0b and en saved at a 0.5 ns step and run in plain
