@@ -1,0 +1,287 @@
+#!/usr/bin/env python3
+"""Types out the Magic script that draws nikgam_switch against the east edge of nikgam_string."""
+
+import argparse
+import sys
+
+import draw_string
+import gen_switch
+from draw_string import Script, snap
+
+ROWS = gen_switch.ROWS
+COLUMNS = gen_switch.COLUMNS
+
+# one column of the array, the decoders' output pitch
+PITCH = 12.0
+FIRST = 12.0
+
+# gate cell, from its lower left: nfet under pfet, strips aligned, body taps under the rails
+NFET = (1.0, 0.75)
+STRIPS = [NFET[0] + 0.03 + 0.79 * index for index in range(3)]
+STRIP_W = 0.23
+STRIP_Y = (1.19, 6.45)
+GATE_BAR = {"n": (0.8, 1.03), "p": (6.655, 6.885)}
+GATE_VIA = {"n": 2.0, "p": 4.0}
+RAIL = {"vss": (0.0, 0.48), "vdda": (7.05, 7.53)}
+NWELL = (3.05, 7.9)
+CELL_H = 7.9
+
+# a via lands on a strip this far inside its ends, and clears other metal2 by this much
+LANDING = (STRIP_Y[0] + 0.2, STRIP_Y[1] - 0.16)
+CLEAR = 0.44
+
+# metal3 lines
+WIRE = 0.3
+BUS_PITCH = 0.7
+TRUNK_HALF = 0.8
+JOG_X = 0.4
+LINE_X = STRIPS[1] + STRIP_W / 2
+
+TRACK_HALF = draw_string.TRACK_HALF
+
+
+def strip_x(index):
+    return STRIPS[index] + STRIP_W / 2
+
+
+class Layout(Script):
+    """Script with the vias of this block, each painted with the metal around it."""
+
+    def via(self, lower, upper, x, y, net=None):
+        """A via stack; each metal reaches past its cuts along x only, so tracks 0.46 um apart stay clear."""
+        stack = ["metal1", "metal2", "metal3", "metal4"]
+        cuts = {"metal1": ("via1", 0.13, 0.03), "metal2": ("via2", 0.14, 0.045), "metal3": ("via3", 0.16, 0.03)}
+        for layer in stack[stack.index(lower):stack.index(upper)]:
+            cut, half, extra = cuts[layer]
+            for metal in (layer, stack[stack.index(layer) + 1]):
+                if metal == "metal3":
+                    self.paint(metal, x - 0.25, y - 0.25, x + 0.25, y + 0.25, net=net)
+                else:
+                    self.paint(metal, x - half - extra, y - half, x + half + extra, y + half, net=net)
+            self.paint(cut, x - half, y - half, x + half, y + half)
+
+    def hline(self, layer, x0, x1, y, half=0.14, net=None):
+        self.paint(layer, min(x0, x1) - half, y - half, max(x0, x1) + half, y + half, net=net)
+
+    def vline(self, layer, x, y0, y1, half=WIRE / 2, net=None):
+        self.paint(layer, x - half, min(y0, y1) - half, x + half, max(y0, y1) + half, net=net)
+
+
+def gate_cell(script, name, widths, fingers, width):
+    """A transmission gate with its rails: outer strips are a, the middle strip b (one finger: a, b)."""
+    lines = script.lines
+    lines += [f"load {name}", "box values 0 0 0 0"]
+    script.box(*NFET, *NFET)
+    lines.append(f"magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 {name}_n w {widths['n'] / fingers:g} "
+                 f"l {gen_switch.LENGTH} nf {fingers} guard 0 topc 0 botc 1")
+    pfet = (NFET[0] - 0.18, GATE_BAR["p"][0] - widths["p"] / fingers - 0.515)
+    script.box(*pfet, *pfet)
+    lines.append(f"magic::gencell sky130::sky130_fd_pr__pfet_g5v0d10v5 {name}_p w {widths['p'] / fingers:g} "
+                 f"l {gen_switch.LENGTH} nf {fingers} guard 0 topc 1 botc 0")
+
+    # body taps under the rails
+    for rail, tap, contact in (("vss", "mvpsubdiff", "mvpsubdiffcont"), ("vdda", "mvnsubdiff", "mvnsubdiffcont")):
+        low, high = RAIL[rail]
+        script.paint(tap, 0.3, low, width - 0.3, high)
+        script.paint(contact, 0.5, low + 0.07, width - 0.5, high - 0.07)
+        script.paint("locali", 0.42, low + 0.04, width - 0.42, high - 0.04)
+        script.paint("viali", 0.5, low + 0.07, width - 0.5, high - 0.07)
+        script.paint("metal1", 0, low, width, high)
+    script.paint("nwell", -0.4, NWELL[0], width + 0.4, NWELL[1])
+
+    # drains and sources joined from nfet to pfet; the outer pair meets on local interconnect
+    for index in range(fingers + 1):
+        script.paint("metal1", STRIPS[index], STRIP_Y[0], STRIPS[index] + STRIP_W, STRIP_Y[1])
+    if fingers == 2:
+        script.paint("locali", STRIPS[0] + 0.03, 2.95, STRIPS[2] + 0.2, 3.12)
+        for index in (0, 2):
+            x = strip_x(index)
+            script.paint("viali", x - 0.085, 2.95, x + 0.085, 3.12)
+
+    # gate bars, the pfet's reaching out to its via column
+    reach = {"n": max(NFET[0] + 0.31 + 0.79 * (fingers - 1) + 0.46, GATE_VIA["n"] + 0.16), "p": GATE_VIA["p"] + 0.3}
+    for kind, (low, high) in GATE_BAR.items():
+        script.paint("metal1", NFET[0] + 0.31, low, max(reach[kind], NFET[0] + 0.77), high)
+    lines.append("select top cell")
+
+
+def landing_free(y, tracks):
+    return all(abs(y - other) >= CLEAR for other in tracks)
+
+
+def row_heights(ports, bands):
+    """Lower edge of each row of gates: as many of its band's tracks on the strips as possible."""
+    heights = []
+    floor = -float("inf")
+    for row, (_, low, high) in enumerate(bands):
+        tracks = [y for name, y in ports[8 * row:8 * row + 8]]
+        best = None
+        bottom = max(floor, low - 1.0)
+        while bottom + CELL_H <= high + 1.0:
+            lines = [bottom + sum(GATE_BAR["n"]) / 2, bottom + sum(GATE_BAR["p"]) / 2]
+            if all(landing_free(line, tracks) for line in lines):
+                landed = sum(bottom + LANDING[0] <= y <= bottom + LANDING[1] for y in tracks)
+                centre = abs(bottom + CELL_H / 2 - (low + high) / 2)
+                score = (landed, -centre)
+                if best is None or score > best[0]:
+                    best = (score, bottom)
+            bottom = snap(bottom + 0.05)
+        if best is None:
+            raise ValueError(f"no height for row {row}")
+        heights.append(best[1])
+        floor = best[1] + CELL_H + 1.0
+    return heights
+
+
+def slot(column):
+    """Lower left x of a column; column -1 holds the sel clamp."""
+    return snap(FIRST + column * PITCH)
+
+
+def free_height(low, high, occupied, prefer_high=False):
+    """A height in low..high at least CLEAR from every occupied height."""
+    candidates = [snap(low + 0.05 * step) for step in range(int(round((high - low) / 0.05)) + 1)]
+    if prefer_high:
+        candidates.reverse()
+    for y in candidates:
+        if landing_free(y, occupied):
+            return y
+    raise ValueError(f"no free height in {low:g} to {high:g}")
+
+
+def draw():
+    ports = draw_string.port_positions()
+    bands = draw_string.band_ranges()
+    heights = row_heights(ports, bands)
+    script = Layout()
+    lines = script.lines
+    lines.append("units microns")
+    gate_cell(script, "nikgam_switch_tg", gen_switch.TAP_GATE, 2, PITCH)
+    gate_cell(script, "nikgam_switch_clamp", gen_switch.CLAMP, 1, PITCH)
+    lines += ["load nikgam_switch", "box values 0 0 0 0"]
+
+    def place(cell, name, x, y):
+        lines.append(f"getcell {cell} child 0 0 parent {snap(x)} {snap(y)}")
+        lines.append(f"identify {name}")
+
+    # where each tap's track ends, so later wires keep clear of the tracks still passing
+    code_of = {name: (0 if name == "vlow" else 63 if name == "vhigh" else int(name[1:])) for name, _ in ports}
+    ends = {}
+    for name, y in ports:
+        row, level = divmod(code_of[name], COLUMNS)
+        column = gen_switch.physical_column(code_of[name])
+        bottom = heights[row]
+        direct = bottom + LANDING[0] <= y <= bottom + LANDING[1]
+        ends[name] = slot(column) + (strip_x(0) if direct else JOG_X)
+
+    def passing(x, exclude=None):
+        return [y for name, y in ports if ends[name] > x - 0.6 and name != exclude]
+
+    # tap gates, row r at the height of band r
+    line_top = {}
+    for code in range(ROWS * COLUMNS):
+        row = code // COLUMNS
+        column = gen_switch.physical_column(code)
+        place("nikgam_switch_tg", f"tap{code}", slot(column), heights[row])
+
+    # each tap track from the west edge onto its gate, directly or by a metal3 jog
+    for name, y in ports:
+        code = code_of[name]
+        row, column = code // COLUMNS, gen_switch.physical_column(code)
+        bottom, x = heights[row], slot(column)
+        pin = f"t{code}"
+        script.hline("metal2", 0, ends[name], y, net=pin)
+        script.label(pin, "metal2", 0, y - TRACK_HALF, 0.4, y + TRACK_HALF)
+        if ends[name] == x + strip_x(0):
+            script.via("metal1", "metal2", ends[name], y, net=pin)
+            continue
+        landing = free_height(bottom + LANDING[0], bottom + LANDING[1], passing(x, name))
+        script.via("metal2", "metal3", x + JOG_X, y, net=pin)
+        script.vline("metal3", x + JOG_X, y, landing, net=pin)
+        script.via("metal2", "metal3", x + JOG_X, landing, net=pin)
+        script.hline("metal2", x + JOG_X, x + strip_x(0), landing, net=pin)
+        script.via("metal1", "metal2", x + strip_x(0), landing, net=pin)
+
+    # column lines: a via stack on the middle strip of every gate in the column
+    for row in range(ROWS):
+        bottom = heights[row]
+        for column in range(COLUMNS):
+            x = slot(column) + LINE_X
+            y = free_height(bottom + LANDING[0], bottom + LANDING[1], passing(x), prefer_high=True)
+            script.via("metal1", "metal3", x, y, net=f"line{column}")
+            line_top[column] = y
+
+    # column gates and the sel clamp in one row under the array
+    gate_row = snap(heights[0] - CELL_H - 1.0)
+    sel_y = snap(gate_row + LANDING[0] + 0.3)
+    line_bottom = snap(gate_row + LANDING[1] - 0.05)
+    for column in range(COLUMNS):
+        x = slot(column)
+        place("nikgam_switch_tg", f"column{column}", x, gate_row)
+        script.via("metal1", "metal3", x + LINE_X, line_bottom, net=f"line{column}")
+        script.vline("metal3", x + LINE_X, line_bottom, line_top[column], net=f"line{column}")
+        script.via("metal1", "metal2", x + strip_x(0), sel_y, net="sel")
+    clamp = slot(-1)
+    place("nikgam_switch_clamp", "clamp", clamp, gate_row)
+    script.via("metal1", "metal2", clamp + strip_x(1), sel_y, net="sel")
+    t0 = dict(ports)["vlow"]
+    script.via("metal1", "metal3", clamp + strip_x(0), line_bottom, net="t0")
+    script.vline("metal3", clamp + strip_x(0), line_bottom, t0, net="t0")
+    script.via("metal2", "metal3", clamp + strip_x(0), t0, net="t0")
+
+    # row selects along their rows, from a bus of sixteen metal3 lines east of the array
+    bus = [snap(slot(COLUMNS) + 1.0 + BUS_PITCH * index) for index in range(2 * ROWS)]
+    trunks = {"vss": snap(bus[-1] + 2.0), "vdda": snap(bus[-1] + 4.0)}
+    bus_bottom = snap(gate_row - 2.0)
+    for row in range(ROWS):
+        bottom = heights[row]
+        for kind, index in (("n", 2 * row), ("p", 2 * row + 1)):
+            net = f"row{row}" if kind == "n" else f"row{row}b"
+            y = snap(bottom + sum(GATE_BAR[kind]) / 2)
+            for column in range(COLUMNS):
+                script.via("metal1", "metal2", slot(column) + GATE_VIA[kind], y, net=net)
+            script.hline("metal2", slot(0) + GATE_VIA[kind], bus[index], y, net=net)
+            script.via("metal2", "metal3", bus[index], y, net=net)
+            script.vline("metal3", bus[index], bus_bottom, y, net=net)
+
+    # column and clamp gates take their selects from below
+    selects = {}
+    for column in range(-1, COLUMNS):
+        for kind in ("n", "p"):
+            x, y = slot(column) + GATE_VIA[kind], snap(gate_row + sum(GATE_BAR[kind]) / 2)
+            script.via("metal1", "metal3", x, y)
+            selects[column, kind] = (x, y)
+
+    # rails onto the two metal4 trunks
+    rows = [gate_row] + heights
+    for bottom in rows:
+        for rail, (low, high) in RAIL.items():
+            y = snap(bottom + (low + high) / 2)
+            script.paint("metal1", slot(COLUMNS), bottom + low, trunks[rail] + 0.6, bottom + high)
+            script.via("metal1", "metal4", trunks[rail], y)
+    top = snap(heights[-1] + CELL_H)
+    for rail, x in trunks.items():
+        script.paint("metal4", x - TRUNK_HALF, bus_bottom, x + TRUNK_HALF, top)
+        script.label(rail, "metal4", x - TRUNK_HALF, top - 1.0, x + TRUNK_HALF, top)
+
+    # sel leaves east, facing the buffer
+    east = snap(trunks["vdda"] + TRUNK_HALF + 1.0)
+    script.hline("metal2", clamp + strip_x(1), east, sel_y, net="sel")
+    script.label("sel", "metal2", east - 0.4, sel_y - 0.14, east, sel_y + 0.14)
+
+    return script, ports, heights, gate_row, selects
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("output", nargs="?", default="build/layout/nikgam_switch.tcl")
+    arguments = parser.parse_args()
+    script, ports, heights, *_ = draw()
+    with open(arguments.output, "w") as handle:
+        handle.write("\n".join(script.lines) + "\n")
+    print(heights)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
