@@ -20,13 +20,20 @@ build/cells/nikgam_switch.spice: scripts/gen_switch.py
 # string layout, drawn by Magic in batch
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/nikgam_string.mag
+layout: build/layout/string/nikgam_string.mag build/layout/switch/nikgam_switch.mag
 
-build/layout/nikgam_string.mag: scripts/draw_string.py scripts/gen_string.py
-	@rm -rf build/layout && mkdir -p build/layout
-	$(PYTHON) scripts/draw_string.py build/layout/nikgam_string.tcl
-	cd build/layout && $(MAGIC) nikgam_string.tcl > magic.log 2>&1 </dev/null
-	@test -s $@ || { tail -n 20 build/layout/magic.log; exit 1; }
+# each block in a folder of its own, emptied first, because Magic loads a stale top cell it finds there
+build/layout/string/nikgam_string.mag: scripts/draw_string.py scripts/gen_string.py
+	@rm -rf build/layout/string && mkdir -p build/layout/string
+	$(PYTHON) scripts/draw_string.py build/layout/string/nikgam_string.tcl
+	cd build/layout/string && $(MAGIC) nikgam_string.tcl > magic.log 2>&1 </dev/null
+	@test -s $@ || { tail -n 20 build/layout/string/magic.log; exit 1; }
+
+build/layout/switch/nikgam_switch.mag: scripts/draw_switch.py scripts/draw_switch_logic.py scripts/gen_switch.py scripts/draw_string.py scripts/gen_string.py
+	@rm -rf build/layout/switch && mkdir -p build/layout/switch
+	$(PYTHON) scripts/draw_switch.py build/layout/switch/nikgam_switch.tcl
+	cd build/layout/switch && $(MAGIC) nikgam_switch.tcl > magic.log 2>&1 </dev/null
+	@test -s $@ || { tail -n 20 build/layout/switch/magic.log; exit 1; }
 
 netlists:
 	$(PYTHON) scripts/gen_string.py cells/nikgam_string.spice
@@ -35,7 +42,7 @@ netlists:
 # datasheet figures from the last signoff run (needs matplotlib)
 plots: layout
 	$(PYTHON) scripts/plot_datasheet.py --run build/signoff/nikgam --out doc
-	$(PYTHON) scripts/plot_string.py build/layout/nikgam_string.gds doc/string_layout.png
+	$(PYTHON) scripts/plot_string.py build/layout/string/nikgam_string.gds doc/string_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -428,7 +428,7 @@ def draw(columns=COLUMNS):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", nargs="?", default="build/layout/nikgam_string.tcl")
+    parser.add_argument("output", nargs="?", default="build/layout/string/nikgam_string.tcl")
     parser.add_argument("--columns", type=int, default=COLUMNS)
     arguments = parser.parse_args()
     text, rows, dummies, ends = draw(arguments.columns)

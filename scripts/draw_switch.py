@@ -274,7 +274,7 @@ def draw():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", nargs="?", default="build/layout/nikgam_switch.tcl")
+    parser.add_argument("output", nargs="?", default="build/layout/switch/nikgam_switch.tcl")
     arguments = parser.parse_args()
     script, ports, heights, *_ = draw()
     with open(arguments.output, "w") as handle:

@@ -50,7 +50,7 @@ def plot(gds, png, width, height):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds", nargs="?", default="build/layout/nikgam_string.gds")
+    parser.add_argument("gds", nargs="?", default="build/layout/string/nikgam_string.gds")
     parser.add_argument("png", nargs="?", default="doc/string_layout.png")
     parser.add_argument("--width", type=int, default=800)
     parser.add_argument("--height", type=int, default=1250)
