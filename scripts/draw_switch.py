@@ -5,7 +5,9 @@ import argparse
 import sys
 
 import draw_string
+import draw_switch_logic
 import gen_switch
+from draw_switch_logic import outline
 from draw_string import Script, snap
 
 ROWS = gen_switch.ROWS
@@ -13,7 +15,7 @@ COLUMNS = gen_switch.COLUMNS
 
 # one column of the array, the decoders' output pitch
 PITCH = 12.0
-FIRST = 12.0
+FIRST = 36.0
 
 # gate cell, from its lower left: nfet under pfet, strips aligned, body taps under the rails
 NFET = (1.0, 0.75)
@@ -34,6 +36,11 @@ CLEAR = 0.44
 WIRE = 0.3
 BUS_PITCH = 0.7
 TRUNK_HALF = 0.8
+
+# logic under the array
+GAP = 1.5
+LOGIC_WEST = 4.2
+XOR_STEP = 3.0
 JOG_X = 0.4
 LINE_X = STRIPS[1] + STRIP_W / 2
 
@@ -55,7 +62,9 @@ class Layout(Script):
             cut, half, extra = cuts[layer]
             for metal in (layer, stack[stack.index(layer) + 1]):
                 if metal == "metal3":
-                    self.paint(metal, x - 0.25, y - 0.25, x + 0.25, y + 0.25, net=net)
+                    # a lone metal3 pad on the way to metal4 needs the area rule's 0.24 um2
+                    grow = 0.25 if upper == "metal4" else 0.165
+                    self.paint(metal, x - grow, y - grow, x + grow, y + grow, net=net)
                 else:
                     self.paint(metal, x - half - extra, y - half, x + half + extra, y + half, net=net)
             self.paint(cut, x - half, y - half, x + half, y + half)
@@ -158,6 +167,17 @@ def draw():
     lines.append("units microns")
     gate_cell(script, "nikgam_switch_tg", gen_switch.TAP_GATE, 2, PITCH)
     gate_cell(script, "nikgam_switch_clamp", gen_switch.CLAMP, 1, PITCH)
+    logic_pins = {}
+    for cell, function in (("dec3", draw_switch_logic.decoder), ("xor", draw_switch_logic.xor),
+                           ("inv", draw_switch_logic.inverter)):
+        cell_lines, logic_pins[cell] = function()
+        lines += cell_lines
+        if cell == "dec3":
+            decoder_lines = cell_lines
+        elif cell == "xor":
+            xor_lines = cell_lines
+        else:
+            inverter_lines = cell_lines
     lines += ["load nikgam_switch", "box values 0 0 0 0"]
 
     def place(cell, name, x, y):
@@ -229,21 +249,6 @@ def draw():
     script.vline("metal3", clamp + strip_x(0), line_bottom, t0, net="t0")
     script.via("metal2", "metal3", clamp + strip_x(0), t0, net="t0")
 
-    # row selects along their rows, from a bus of sixteen metal3 lines east of the array
-    bus = [snap(slot(COLUMNS) + 1.0 + BUS_PITCH * index) for index in range(2 * ROWS)]
-    trunks = {"vss": snap(bus[-1] + 2.0), "vdda": snap(bus[-1] + 4.0)}
-    bus_bottom = snap(gate_row - 2.0)
-    for row in range(ROWS):
-        bottom = heights[row]
-        for kind, index in (("n", 2 * row), ("p", 2 * row + 1)):
-            net = f"row{row}" if kind == "n" else f"row{row}b"
-            y = snap(bottom + sum(GATE_BAR[kind]) / 2)
-            for column in range(COLUMNS):
-                script.via("metal1", "metal2", slot(column) + GATE_VIA[kind], y, net=net)
-            script.hline("metal2", slot(0) + GATE_VIA[kind], bus[index], y, net=net)
-            script.via("metal2", "metal3", bus[index], y, net=net)
-            script.vline("metal3", bus[index], bus_bottom, y, net=net)
-
     # column and clamp gates take their selects from below
     selects = {}
     for column in range(-1, COLUMNS):
@@ -252,23 +257,138 @@ def draw():
             script.via("metal1", "metal3", x, y)
             selects[column, kind] = (x, y)
 
-    # rails onto the two metal4 trunks
-    rows = [gate_row] + heights
-    for bottom in rows:
+    # decoders under the column gates; the row decoder half a column east, so its selects rise
+    # through the free middle of every column
+    decoder_h = outline(decoder_lines)[1]
+    column_decoder = (slot(0), snap(gate_row - GAP - decoder_h))
+    row_decoder = (slot(0) + PITCH / 2, snap(column_decoder[1] - GAP - decoder_h))
+    place("nikgam_switch_dec3", "columns", *column_decoder)
+    place("nikgam_switch_dec3", "rows", *row_decoder)
+
+    def pin(cell, origin, name):
+        _, x, y = logic_pins[cell][name]
+        return snap(origin[0] + x), snap(origin[1] + y)
+
+    # column selects straight up onto the column and clamp gates
+    for column in range(COLUMNS):
+        for kind, name in (("n", f"s{column}"), ("p", f"s{column}b")):
+            x, y = pin("dec3", column_decoder, name)
+            script.vline("metal3", x, y, selects[column, kind][1], half=0.2)
+
+    # row selects along their rows
+    row_span = (slot(0) + GATE_VIA["n"], slot(COLUMNS - 1) + PITCH / 2 + GATE_VIA["p"])
+    for row in range(ROWS):
+        bottom = heights[row]
+        for kind, name in (("n", f"s{row}"), ("p", f"s{row}b")):
+            y = snap(bottom + sum(GATE_BAR[kind]) / 2)
+            for column in range(COLUMNS):
+                script.via("metal1", "metal2", slot(column) + GATE_VIA[kind], y)
+            script.hline("metal2", *row_span, y)
+            x, low = pin("dec3", row_decoder, name)
+            script.vline("metal3", x, low, y, half=0.2)
+            script.via("metal2", "metal3", x, y)
+
+    # xors stacked west of the decoders, each a few um east of the one below so its inputs
+    # rise past the others; the select driver of the clamp above them
+    xor_w, xor_h = outline(xor_lines)
+    inverter_w, inverter_h = outline(inverter_lines)
+    driver = (snap(slot(-1) + GATE_VIA["n"] - 1.0 - inverter_w), snap(gate_row - GAP - inverter_h))
+    place("nikgam_switch_inv", "driver", *driver)
+    xors = []
+    top = driver[1] - GAP
+    for bit in reversed(range(3)):
+        xors.insert(0, (snap(LOGIC_WEST + XOR_STEP * bit), snap(top - xor_h)))
+        top = xors[0][1] - GAP
+    for bit, origin in enumerate(xors):
+        place("nikgam_switch_xor", f"xor{bit}", *origin)
+
+    # xor outputs onto the column decoder's inputs, through a channel of metal3 jogs
+    start = max(xors[2][0] + xor_w + 0.6, selects[-1, "p"][0] + 0.8)
+    channel = [snap(start + BUS_PITCH * index) for index in range(7)]
+    if channel[-1] + 0.8 > slot(0):
+        raise ValueError("the xor channel runs into the decoders")
+    for index, (bit, suffix) in enumerate((bit, suffix) for bit in range(3) for suffix in ("", "b")):
+        x_out, y_out = pin("xor", xors[bit], "x" + suffix)
+        x_in, y_in = pin("dec3", column_decoder, f"x{bit}{suffix}")
+        script.hline("metal2", x_out, channel[index], y_out)
+        script.via("metal2", "metal3", channel[index], y_out)
+        script.vline("metal3", channel[index], y_out, y_in)
+        script.via("metal2", "metal3", channel[index], y_in)
+        script.hline("metal2", channel[index], x_in, y_in)
+
+    # address and enable on a bus along the south edge, facing the interface
+    inputs = [f"a{bit}" for bit in range(6)] + [f"a{bit}b" for bit in range(6)] + ["en"]
+    bus = {name: snap(xors[0][1] - GAP - BUS_PITCH * index) for index, name in enumerate(inputs)}
+    bus_west, bus_east = 0.0, snap(slot(0) + 0.5 + BUS_PITCH * 7)
+    for name, y in bus.items():
+        script.hline("metal2", bus_west, bus_east, y)
+        script.label(name, "metal2", bus_west, y - 0.14, bus_west + 0.4, y + 0.14)
+
+    def rise(name, x, y):
+        script.via("metal2", "metal3", x, bus[name])
+        script.vline("metal3", x, bus[name], y)
+
+    for bit, origin in enumerate(xors):
+        for port, name in zip(("a", "ab", "b", "bb"), (f"a{bit}", f"a{bit}b", "a3", "a3b")):
+            rise(name, *pin("xor", origin, port))
+    for index, (port, name) in enumerate(zip(("x0", "x1", "x2", "x0b", "x1b", "x2b", "en"),
+                                              ("a3", "a4", "a5", "a3b", "a4b", "a5b", "en"))):
+        x = snap(slot(0) + 0.5 + BUS_PITCH * index)
+        x_in, y_in = pin("dec3", row_decoder, port)
+        rise(name, x, y_in)
+        script.via("metal2", "metal3", x, y_in)
+        script.hline("metal2", x, x_in, y_in)
+    x_in, y_in = pin("dec3", column_decoder, "en")
+    rise("en", channel[6], y_in)
+    script.via("metal2", "metal3", channel[6], y_in)
+    script.hline("metal2", channel[6], x_in, y_in)
+
+    # enable onto the clamp's pfet and the driver, the driver onto its nfet
+    rise("en", *selects[-1, "p"])
+    x_in, y_in = pin("inv", driver, "in")
+    rise("en", x_in - 0.8, y_in)
+    script.via("metal2", "metal3", x_in - 0.8, y_in)
+    script.hline("metal2", x_in - 0.8, x_in, y_in)
+    x_out, y_out = pin("inv", driver, "out")
+    x, y = selects[-1, "n"]
+    script.hline("metal2", x_out, x, y_out)
+    script.via("metal2", "metal3", x, y_out)
+    script.vline("metal3", x, y_out, y)
+
+    # rails: the array and decoders onto two metal4 trunks east, the gate row, xors and driver
+    # onto two west
+    trunks = {"vss": snap(slot(COLUMNS) + 1.6), "vdda": snap(slot(COLUMNS) + 3.6)}
+    west = {"vss": 0.8, "vdda": 2.8}
+    for bottom in [gate_row] + heights:
         for rail, (low, high) in RAIL.items():
-            y = snap(bottom + (low + high) / 2)
             script.paint("metal1", slot(COLUMNS), bottom + low, trunks[rail] + 0.6, bottom + high)
+            script.via("metal1", "metal4", trunks[rail], snap(bottom + (low + high) / 2))
+    for rail, (low, high) in RAIL.items():
+        script.paint("metal1", west[rail] - 0.6, gate_row + low, slot(-1), gate_row + high)
+        script.via("metal1", "metal4", west[rail], snap(gate_row + (low + high) / 2))
+    for cell, origin in [("dec3", column_decoder), ("dec3", row_decoder)]:
+        for rail in ("vss", "vdda"):
+            _, y = pin(cell, origin, rail)
+            if origin == column_decoder:
+                script.paint("metal1", slot(COLUMNS), y - 0.6, trunks[rail] + 0.6, y + 0.6)
             script.via("metal1", "metal4", trunks[rail], y)
+    for cell, origin in [("xor", xors[0]), ("xor", xors[1]), ("xor", xors[2]), ("inv", driver)]:
+        for rail in ("vss", "vdda"):
+            x, y = pin(cell, origin, rail)
+            script.paint("metal1", west[rail] - 0.6, y - 0.6, x + 0.2, y + 0.6)
+            script.via("metal1", "metal4", west[rail], y)
     top = snap(heights[-1] + CELL_H)
-    for rail, x in trunks.items():
-        script.paint("metal4", x - TRUNK_HALF, bus_bottom, x + TRUNK_HALF, top)
-        script.label(rail, "metal4", x - TRUNK_HALF, top - 1.0, x + TRUNK_HALF, top)
+    for rail in ("vss", "vdda"):
+        script.paint("metal4", trunks[rail] - TRUNK_HALF, row_decoder[1], trunks[rail] + TRUNK_HALF, top)
+        script.paint("metal4", west[rail] - TRUNK_HALF, xors[0][1], west[rail] + TRUNK_HALF, gate_row + CELL_H)
+        script.label(rail, "metal4", trunks[rail] - TRUNK_HALF, top - 1.0, trunks[rail] + TRUNK_HALF, top)
 
     # sel leaves east, facing the buffer
     east = snap(trunks["vdda"] + TRUNK_HALF + 1.0)
     script.hline("metal2", clamp + strip_x(1), east, sel_y, net="sel")
     script.label("sel", "metal2", east - 0.4, sel_y - 0.14, east, sel_y + 0.14)
 
+    lines += ["select top cell", "writeall force", "gds write nikgam_switch.gds", "quit -noprompt"]
     return script, ports, heights, gate_row, selects
 
 

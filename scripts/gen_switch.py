@@ -119,16 +119,7 @@ def netlist():
               "xenb en enb vdda vss nikgam_switch_inv",
               mos("XNclamp", "t0", "enb", "sel", "vss", "n", CLAMP["n"]),
               mos("XPclamp", "t0", "en", "sel", "vdda", "p", CLAMP["p"])]
-    lines += ["", "* estimated wire loads"]
-    for column in range(COLUMNS):
-        lines.append(f"Cwire_line{column} line{column} vss 20f")
-    for row in range(ROWS):
-        lines.append(f"Cwire_row{row} row{row} vss 15f")
-        lines.append(f"Cwire_row{row}b row{row}b vss 15f")
-    for column in range(COLUMNS):
-        lines.append(f"Cwire_col{column} col{column} vss 10f")
-        lines.append(f"Cwire_col{column}b col{column}b vss 10f")
-    lines += ["Cwire_enb enb vss 5f", "Cwire_sel sel vss 30f", "", ".ends nikgam_switch"]
+    lines += ["", ".ends nikgam_switch"]
     return "\n".join(lines) + "\n"
 
 
