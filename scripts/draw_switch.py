@@ -282,6 +282,16 @@ def draw():
         for kind, name in (("n", f"s{row}"), ("p", f"s{row}b")):
             y = snap(bottom + sum(GATE_BAR[kind]) / 2)
             for column in range(COLUMNS):
+                code = COLUMNS * row + (column if row % 2 == 0 else COLUMNS - 1 - column)
+                net = gen_switch.tap_gate_nets(code)["np".index(kind)]
+                if net == ("vss" if kind == "n" else "vdda"):
+                    # gate held off by its own rail
+                    rail = RAIL["vss"][1] if kind == "n" else RAIL["vdda"][0]
+                    script.paint("metal1", slot(column) + 1.4, bottom + rail, slot(column) + 1.7,
+                                 bottom + GATE_BAR[kind]["np".index(kind)])
+                    continue
+                if net != (f"row{row}" if kind == "n" else f"row{row}b"):
+                    raise ValueError(f"tap {code}: no route for gate net {net}")
                 script.via("metal1", "metal2", slot(column) + GATE_VIA[kind], y)
             script.hline("metal2", *row_span, y)
             x, low = pin("dec3", row_decoder, name)
@@ -329,7 +339,7 @@ def draw():
         script.vline("metal3", x, bus[name], y)
 
     for bit, origin in enumerate(xors):
-        for port, name in zip(("a", "ab", "b", "bb"), (f"a{bit}", f"a{bit}b", "a3", "a3b")):
+        for port, name in zip(("a", "ab", "b", "bb"), gen_switch.xor_inputs(bit)):
             rise(name, *pin("xor", origin, port))
     for index, (port, name) in enumerate(zip(("x0", "x1", "x2", "x0b", "x1b", "x2b", "en"),
                                               ("a3", "a4", "a5", "a3b", "a4b", "a5b", "en"))):
@@ -343,17 +353,22 @@ def draw():
     script.via("metal2", "metal3", channel[6], y_in)
     script.hline("metal2", channel[6], x_in, y_in)
 
-    # enable onto the clamp's pfet and the driver, the driver onto its nfet
-    rise("en", *selects[-1, "p"])
+    # enable onto the driver and the clamp, the driver onto the clamp's other gate
     x_in, y_in = pin("inv", driver, "in")
     rise("en", x_in - 0.8, y_in)
     script.via("metal2", "metal3", x_in - 0.8, y_in)
     script.hline("metal2", x_in - 0.8, x_in, y_in)
     x_out, y_out = pin("inv", driver, "out")
-    x, y = selects[-1, "n"]
-    script.hline("metal2", x_out, x, y_out)
-    script.via("metal2", "metal3", x, y_out)
-    script.vline("metal3", x, y_out, y)
+    for kind, net in gen_switch.CLAMP_GATES.items():
+        x, y = selects[-1, kind]
+        if net == "en":
+            rise("en", x, y)
+        elif net == "enb":
+            script.hline("metal2", x_out, x, y_out)
+            script.via("metal2", "metal3", x, y_out)
+            script.vline("metal3", x, y_out, y)
+        else:
+            raise ValueError(f"clamp: no route for gate net {net}")
 
     # rails: the array and decoders onto two metal4 trunks east, the gate row, xors and driver
     # onto two west

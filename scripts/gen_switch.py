@@ -80,6 +80,21 @@ def decoder_body():
     return "\n".join(lines)
 
 
+def xor_inputs(bit):
+    """Nets on a, ab, b and bb of column xor bit."""
+    return f"a{bit}", f"a{bit}b", "a3", "a3b"
+
+
+def tap_gate_nets(code):
+    """Nets on the nfet and pfet gates of the gate of tap code."""
+    row = code // COLUMNS
+    return f"row{row}", f"row{row}b"
+
+
+# clamp gates, off while en is high
+CLAMP_GATES = {"n": "enb", "p": "en"}
+
+
 def physical_column(code):
     """Odd rows run right to left."""
     row, level = divmod(code, COLUMNS)
@@ -101,7 +116,7 @@ def netlist():
                           gate_p=mos("XP", "a", "onb", "b", "vdda", "p", TAP_GATE["p"])),
              "* column code, d2:d0 xor d3, so odd rows reuse the column decoder"]
     for bit in range(3):
-        lines.append(f"xxor{bit} a{bit} a{bit}b a3 a3b c{bit} c{bit}b vdda vss nikgam_switch_xor")
+        lines.append(f"xxor{bit} {' '.join(xor_inputs(bit))} c{bit} c{bit}b vdda vss nikgam_switch_xor")
     lines += ["", "* decoders",
               f"xrows a3 a4 a5 a3b a4b a5b en {rows} vdda vss nikgam_switch_dec3",
               f"xcolumns c0 c1 c2 c0b c1b c2b en {columns} vdda vss nikgam_switch_dec3", "",
@@ -109,7 +124,7 @@ def netlist():
     for code in range(ROWS * COLUMNS):
         row = code // COLUMNS
         column = physical_column(code)
-        lines.append(f"xtap{code} t{code} line{column} row{row} row{row}b vdda vss nikgam_switch_tg")
+        lines.append(f"xtap{code} t{code} line{column} {' '.join(tap_gate_nets(code))} vdda vss nikgam_switch_tg")
     lines += ["", "* column gates onto sel"]
     for column in range(COLUMNS):
         lines.append(f"xcolumn{column} line{column} sel col{column} col{column}b vdda vss nikgam_switch_tg")
@@ -117,8 +132,8 @@ def netlist():
               "* A transmission gate, because a string wired with its ends swapped has t0 at vhigh.",
               "* It only holds sel against leakage, so minimum-sized devices add under 10 fF to sel.",
               "xenb en enb vdda vss nikgam_switch_inv",
-              mos("XNclamp", "t0", "enb", "sel", "vss", "n", CLAMP["n"]),
-              mos("XPclamp", "t0", "en", "sel", "vdda", "p", CLAMP["p"])]
+              mos("XNclamp", "t0", CLAMP_GATES["n"], "sel", "vss", "n", CLAMP["n"]),
+              mos("XPclamp", "t0", CLAMP_GATES["p"], "sel", "vdda", "p", CLAMP["p"])]
     lines += ["", ".ends nikgam_switch"]
     return "\n".join(lines) + "\n"
 
