@@ -43,6 +43,8 @@ netlists:
 plots: layout
 	$(PYTHON) scripts/plot_datasheet.py --run build/signoff/nikgam --out doc
 	$(PYTHON) scripts/plot_string.py build/layout/string/nikgam_string.gds doc/string_layout.png
+	$(PYTHON) scripts/plot_string.py build/layout/string/nikgam_string.gds doc/switch_layout.png \
+	  --switch build/layout/switch/nikgam_switch.gds --width 1000 --height 1200
 
 test:
 	$(PYTHON) -m pytest -q tests

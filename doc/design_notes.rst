@@ -2,8 +2,9 @@ Design notes
 ============
 
 Failures met while building the channel, with their cause and fix. Figures come from runs of
-the named bench at the named corner. The buffer, bias, interface and switch array are simulated
-from their schematics, and the channel benches simulate the extracted string once it was drawn.
+the named bench at the named corner. The buffer, bias and interface are simulated from their
+schematics. The channel benches simulate the extracted string once it was drawn, and the
+extracted switch array once it was drawn; figures from before name their netlists.
 
 Bias
 ----
@@ -253,8 +254,8 @@ Kit generator drew into an unnamed cell
    instance, deletes that instance and places every unit with getcell.
 
 Magic batch errors pass silently
-   A Tcl error in the batch script leaves Magic with exit status 0. The make rule deletes
-   build/layout first and fails when no nikgam_string.mag has been written.
+   A Tcl error in the batch script leaves Magic with exit status 0. The make rule empties the
+   block's build folder first and fails when no nikgam_string.mag has been written.
 
 Rows that end on their bottom heads
    A row with an even number of elements leaves the chain on its bottom heads, a full row away
@@ -302,6 +303,46 @@ String gradient
    placement gives 0.405 mV per 1 % in x (at t54) and 2.886 mV per 1 % in y (at t45). The
    19-row placement gives 0.511 and 2.938 mV by the same method. The string climbs the array
    in y once whatever its fold, so the y bow stays near 2.9 mV per 1 %.
+
+Switch array layout
+-------------------
+
+Stale top cell read back by Magic
+   The first drawings of the switch array showed metal2 spacing errors beside every via2 on a
+   tap track, from pads that the script no longer drew. Magic's ``load`` had read the previous
+   run's nikgam_switch.mag from the build folder and painted the new layout over it. Each block
+   is now drawn into a folder of its own (build/layout/string, build/layout/switch) that the
+   make rule empties first.
+
+Via pads on tracks 0.46 um apart
+   Magic wants the metal on either side of a via1 or via2 to reach 0.03 or 0.045 um past the
+   cut's drawn square in one direction. Square pads that did so left 0.135 um to the next tap
+   track. Every pad now reaches past its cut along x only, where the track runs on.
+
+Enable shorted to a column code
+   The first full LVS found en joined to one of the column XOR outputs. The metal3 pads of the
+   vias, drawn 0.5 um square for the area rule, sat 0.7 um apart in the jog channel and touched
+   the neighbouring wires. A pad on a wire now takes 0.33 um, and only a lone pad on the way to
+   metal4 keeps 0.5 um. A second DRC run found the channel's first jog 0.085 um from the
+   enable wire of the clamp's pfet, and the channel now starts 0.8 um east of that wire.
+
+Planted faults of the switch generator
+   xor_from_d4, open_tap1_nmos and clamp_gates_swapped patched only the text of the switch
+   netlist. With the array simulated from its layout they would have changed the schematic and
+   not the simulated netlist, and LVS would have failed in place of their rows. The XOR inputs,
+   the gate nets of every tap gate and the clamp's gate nets now come from functions of
+   scripts/gen_switch.py that the layout script draws from, the patches change those, and each
+   fault rebuilds both the netlist and the layout (``make -B netlists layout``).
+
+Noise bench on the extracted array
+   The noise bench named the on switches of code 46 (xtap46, xcolumn1) to read their
+   conductance and their share of the output noise. The extracted array is flat and numbers
+   its devices anew, so the first channel run found no such devices and the stretch row noise
+   went unmeasured. The bench now prints every device's share, the post script finds the
+   devices whose channels join t46 to line1 and line1 to sel in the netlist that the run
+   simulated, and the series resistance of the two gates is read across them with 0.1 uA into
+   TEST while the test gate is on. On the schematic array at tt the new bench gives 3.07 kohm
+   and 53.2 uV (``signoff sim ... noise --corner tt --schematic``).
 
 Crossings
 ---------

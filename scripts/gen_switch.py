@@ -12,7 +12,7 @@ TAP_GATE = {"n": 3, "p": 6}
 CLAMP = {"n": 0.5, "p": 1}
 
 CELLS = """\
-* transmission gate, worst Ron 3.9 kohm at ss -20 C and 1.55 V, so two in series stay far under 25 kohm
+* transmission gate, worst Ron about 4.3 kohm at ss -20 C near 1.7 V, so two in series stay far under 25 kohm
 .subckt nikgam_switch_tg a b on onb vdda vss
 {gate_n}
 * pfet twice as wide for its lower mobility

@@ -119,15 +119,14 @@ def noise(run, source):
     for corner in CORNERS:
         directory = folder(run, "noise", corner)
         density = read_table(os.path.join(directory, "noise_density.txt"))
-        ac = read_table(os.path.join(directory, "noise_ac.txt"))
-        switch = read_table(os.path.join(directory, "noise_switch.txt"))
+        resistance, _, switches, ac = post_noise.read_run(directory)
         frequency = column(density, "frequency")
         if len(frequency) != len(column(ac, "frequency")) or not np.allclose(frequency, np.real(column(ac, "frequency"))):
             raise DataError(f"noise {corner}: density and AC runs have different frequencies")
-        conductance = {name: float(column(switch, name)[-1]) for name in post_noise.SWITCH_NAMES}
-        spectrum = post_noise.output_density(
-            column(density, "density_out"), [column(density, f"density_{name}") for name in post_noise.SWITCH_NAMES],
-            post_noise.switch_resistance(conductance), column(ac, "v(out)"), TEMPERATURES[corner] + 273.15)
+        response = column(ac, "v(out)")
+        shares = post_noise.switch_density(switches, np.real(frequency), response)
+        spectrum = post_noise.output_density(column(density, "density_out"), [shares], resistance, response,
+                                             TEMPERATURES[corner] + 273.15)
         axis.loglog(frequency, spectrum * 1e9, color=COLOURS[corner], label=corner)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("OUT noise (nV/rtHz)")

@@ -1,0 +1,136 @@
+import re
+
+import pytest
+
+import draw_string
+import draw_switch
+import gen_switch
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return draw_switch.draw()
+
+
+def top_lines(script):
+    lines = script.lines
+    return lines[lines.index("load nikgam_switch"):]
+
+
+def labels(script):
+    """Port labels of the top cell as name: (x0, y0, x1, y1)."""
+    found, box = {}, None
+    for line in top_lines(script):
+        match = re.match(r"box values (\S+)um (\S+)um (\S+)um (\S+)um", line)
+        if match:
+            box = tuple(float(value) for value in match.groups())
+        match = re.match(r"label (\S+) ", line)
+        if match:
+            found[match.group(1)] = box
+    return found
+
+
+def placements(script):
+    """Placed instances as name: (cell, x, y)."""
+    found, pending = {}, None
+    for line in top_lines(script):
+        match = re.match(r"getcell (\S+) child 0 0 parent (\S+) (\S+)", line)
+        if match:
+            pending = (match.group(1), float(match.group(2)), float(match.group(3)))
+        match = re.match(r"identify (\S+)", line)
+        if match:
+            found[match.group(1)] = pending
+    return found
+
+
+def test_west_edge_meets_the_string_in_order_and_height(drawn):
+    script = drawn[0]
+    found = labels(script)
+    string_ports = draw_string.port_positions()
+    assert len(string_ports) == 64
+    for name, y in string_ports:
+        pin = "t0" if name == "vlow" else "t63" if name == "vhigh" else name
+        x0, y0, x1, y1 = found[pin]
+        assert x0 == 0.0
+        assert (y0 + y1) / 2 == pytest.approx(y, abs=1e-6)
+    heights = [(found[f"t{code}"][1], code) for code in range(64)]
+    order = [code for _, code in sorted(heights)]
+    expected = [8 * band + (column ^ 7 if band % 2 else column) for band in range(8) for column in range(8)]
+    assert order == expected
+
+
+def test_rows_sit_in_their_bands_without_overlap(drawn):
+    heights = drawn[2]
+    bands = draw_string.band_ranges()
+    for row, (_, low, high) in enumerate(bands):
+        centre = heights[row] + draw_switch.CELL_H / 2
+        assert low <= centre <= high
+    for lower, upper in zip(heights, heights[1:]):
+        assert upper >= lower + draw_switch.CELL_H + 1.0
+
+
+def test_compact_bands_land_every_track_on_the_strips(drawn):
+    ports, heights = drawn[1], drawn[2]
+    for band in (0, 1, 3, 5, 7):
+        bottom = heights[band]
+        for _, y in ports[8 * band:8 * band + 8]:
+            assert bottom + draw_switch.LANDING[0] <= y <= bottom + draw_switch.LANDING[1]
+
+
+def test_every_gate_sits_in_the_column_of_its_code(drawn):
+    script, heights = drawn[0], drawn[2]
+    placed = placements(script)
+    for code in range(64):
+        cell, x, y = placed[f"tap{code}"]
+        assert cell == "nikgam_switch_tg"
+        assert x == draw_switch.slot(gen_switch.physical_column(code))
+        assert y == heights[code // 8]
+    # odd rows run right to left
+    assert placed["tap8"][1] == draw_switch.slot(7)
+    assert placed["tap15"][1] == draw_switch.slot(0)
+    for column in range(8):
+        assert placed[f"column{column}"][1] == draw_switch.slot(column)
+
+
+def test_decoders_are_one_cell_placed_twice(drawn):
+    placed = placements(drawn[0])
+    assert placed["columns"][0] == placed["rows"][0] == "nikgam_switch_dec3"
+    assert placed["columns"][1] == draw_switch.slot(0)
+    # the row decoder's selects rise half a column east of the column lines
+    assert placed["rows"][1] == draw_switch.slot(0) + draw_switch.PITCH / 2
+    assert [placed[f"xor{bit}"][0] for bit in range(3)] == ["nikgam_switch_xor"] * 3
+
+
+def test_every_port_of_the_schematic_is_labelled(drawn):
+    found = labels(drawn[0])
+    header = gen_switch.netlist().split(".subckt nikgam_switch ")[1].split("\n\n")[0]
+    ports = header.replace("\n+", " ").split()
+    assert set(ports) <= set(found)
+
+
+def test_free_height_keeps_clear_and_refuses_a_full_range():
+    y = draw_switch.free_height(0.0, 2.0, [0.2, 0.5])
+    assert all(abs(y - other) >= draw_switch.CLEAR for other in (0.2, 0.5))
+    assert y == pytest.approx(0.95)
+    assert draw_switch.free_height(0.0, 2.0, [0.2, 0.5], prefer_high=True) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        draw_switch.free_height(0.0, 0.5, [0.25])
+
+
+def test_row_height_lands_a_known_band():
+    # eight tracks 0.46 um apart from 12.71 um, in a band from 10 to 18.64 um
+    ports = [(f"t{index}", 12.71 + 0.46 * index) for index in range(8)]
+    bottom = draw_switch.row_heights(ports, [(1, 10.0, 18.64)])[0]
+    for _, y in ports:
+        assert bottom + draw_switch.LANDING[0] <= y <= bottom + draw_switch.LANDING[1]
+    for bar in draw_switch.GATE_BAR.values():
+        line = bottom + sum(bar) / 2
+        assert all(abs(line - y) >= draw_switch.CLEAR for _, y in ports)
+
+
+def test_netlist_and_layout_share_their_nets():
+    netlist = gen_switch.netlist()
+    assert "xxor1 a1 a1b a3 a3b c1 c1b" in netlist
+    assert "xtap9 t9 line6 row1 row1b" in netlist
+    assert re.search(r"XNclamp t0 enb sel vss", netlist)
+    assert "Cwire" not in netlist
