@@ -411,10 +411,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", nargs="?", default="build/layout/switch/nikgam_switch.tcl")
     arguments = parser.parse_args()
-    script, ports, heights, *_ = draw()
+    script, ports, heights, gate_row, _ = draw()
     with open(arguments.output, "w") as handle:
         handle.write("\n".join(script.lines) + "\n")
-    print(heights)
+    print(f"{arguments.output}: {ROWS} rows of {COLUMNS} tap gates at a pitch of {PITCH:g} um, "
+          f"first column at x {FIRST:g} um")
+    for row, ((_, low, high), bottom) in enumerate(zip(draw_string.band_ranges(), heights)):
+        print(f"row {row}: gates at y {bottom:.2f} to {bottom + CELL_H:.2f} um, band {low:.2f} to {high:.2f} um")
+    print(f"column gates and sel clamp at y {gate_row:.2f} to {gate_row + CELL_H:.2f} um")
+    print("west edge, bottom to top: " + " ".join(
+        "t0" if name == "vlow" else "t63" if name == "vhigh" else name for name, _ in ports))
     return 0
 
 
