@@ -96,10 +96,11 @@ Electrical characteristics
 Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C,
 high resistors and capacitors) and ff_hot (3.6 V, 85 C, low resistors and capacitors), or over
 30 fixed-seed mismatch samples at tt where the row says so. All come from one clean-clone run of
-the project's CI (``make records`` and ``make check``, which runs ``signoff run`` on
-signoff/nikgam.toml and signoff/string.toml) at commit 2b00cd1 on 2026-12-24, whose verdict was
-SIGNOFF PASS for both configurations. "Extracted string" means that the string was simulated
-from its drawn layout with its wiring capacitance, and the other blocks from their schematics.
+``signoff run`` on signoff/nikgam.toml, signoff/string.toml and signoff/switch.toml and
+``make records``, the steps of the project's CI, at commit 619e2e9 on 2026-12-24, whose verdict
+was SIGNOFF PASS for all three configurations. "Extracted" means that the string and the switch
+array were simulated from their drawn layouts with their wiring capacitance, and the other
+blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -114,39 +115,51 @@ from its drawn layout with its wiring capacitance, and the other blocks from the
    * - levels_tt
      - largest abs(OUT - law), 64 codes
      - 15 mV max
-     - 1.887 mV
+     - 1.894 mV
      - tt
-     - transistors, extracted string
+     - transistors, extracted string and switch array
    * - levels
      - the same at every corner
      - 15 mV max
-     - 1.912 mV
+     - 1.914 mV
      - ff_hot
-     - transistors, extracted string
+     - transistors, extracted string and switch array
    * - levels_mismatch
      - the same in 30 mismatch samples
      - 15 mV max
-     - 4.489 mV
-     - tt, sample 11
-     - transistors, extracted string
+     - 4.538 mV
+     - tt, sample 18
+     - transistors, extracted string and switch array
    * - monotonic
      - smallest step between adjacent codes
      - 0 mV min
      - 1.498 mV
      - ss_cold
-     - transistors, extracted string
+     - transistors, extracted string and switch array
    * - monotonic_mismatch
      - the same in 30 mismatch samples
      - 0 mV min
-     - 1.479 mV
+     - 1.477 mV
      - tt, sample 7
-     - transistors, extracted string
+     - transistors, extracted string and switch array
    * - tap_table
      - largest abs(tap - law), string alone
      - 4 mV max
      - 1.785 mV
      - ss_cold
      - extracted string
+   * - tap_to_sel
+     - largest tap-to-sel resistance over 0.3 to 2.7 V, every code, switch array alone
+     - 25 kohm max
+     - 8.74 kohm
+     - ss_cold, 1.7 V
+     - extracted switch array
+   * - own_tap
+     - codes whose sel sits over 1 mV from their own tap, switch array alone
+     - 0 max
+     - 0
+     - every corner
+     - extracted switch array
    * - offset
      - buffer OUT - IN, mean +/- 3 sigma of 30
      - +/-7 mV
@@ -176,37 +189,37 @@ from its drawn layout with its wiring capacitance, and the other blocks from the
      - 5 us max
      - 3.03 us
      - ss_cold
-     - transistors, extracted string
+     - transistors, extracted string and switch array
    * - settle_fall
      - code 63 to 0 into 30 pF, 2 mV band
      - 5 us max
      - 3.17 us
      - ss_cold
-     - transistors, extracted string
+     - transistors, extracted string and switch array
    * - test_pin
      - abs(TEST - unloaded tap) 100 us after the strobe
      - 1 mV max
-     - 0.0029 mV
-     - tt
-     - transistors, extracted string
+     - 0.0070 mV
+     - ff_hot
+     - transistors, extracted string and switch array
    * - scan
      - abs(TEST - unloaded tap) at the reads of a clocked scan
      - 1 mV max
-     - 0.00014 mV
-     - tt
-     - sequencer RTL with transistors, extracted string
+     - 0.00028 mV
+     - ff_hot
+     - sequencer RTL with transistors, extracted string and switch array
    * - scan_out
      - abs(OUT - law) at the same reads
      - 15 mV max
      - 1.363 mV
      - ff_hot
-     - sequencer RTL with transistors, extracted string
+     - sequencer RTL with transistors, extracted string and switch array
    * - supply_current
      - VDDA current, string excluded
      - 220 uA max
      - 155.6 uA
      - tt
-     - transistors, extracted string
+     - transistors, extracted string and switch array
    * - startup
      - VDDA up to bias within 5 %
      - 10 us max
@@ -222,21 +235,21 @@ from its drawn layout with its wiring capacitance, and the other blocks from the
    * - vddl_off
      - excess VHIGH current with VDDL at 0
      - 0.5 uA max
-     - 5.7e-6 uA
+     - 1.0e-5 uA
      - ss_cold
-     - transistors, extracted string
+     - transistors, extracted string and switch array
    * - vddl_off_out
      - abs(OUT - VLOW) with VDDL at 0
      - 5 mV max
      - 0.128 mV
      - ff_hot
-     - transistors, extracted string
+     - transistors, extracted string and switch array
    * - model_agreement
      - abs(model - transistors) at code 32
      - 3 mV max
-     - 0.0052 mV
+     - 0.0087 mV
      - ss_cold
-     - model against transistors, extracted string
+     - model against transistors, extracted string and switch array
    * - noise (stretch)
      - OUT noise at code 46, 1 Hz to 1 MHz
      - 150 uV max
@@ -288,8 +301,8 @@ VHIGH and VLOW must come up after VDDA, and go down before it. VHIGH on an unpow
 forward-biases the junctions of the tap switches' pfets into their n-wells, which sit on VDDA,
 so the string's supply would then power the analog domain of every channel that shares it. The
 vhigh_unpowered bench drives VHIGH at 2.7 V through 100 ohm with VDDA at 0, then raises VDDA.
-No row judges it. Its figures below were made by ``make records`` in the CI run named above
-(transistors, extracted string).
+No row judges it. Its figures below were made by ``make records`` in the run named above
+(transistors, extracted string and switch array).
 
 .. list-table::
    :header-rows: 1
@@ -300,13 +313,13 @@ No row judges it. Its figures below were made by ``make records`` in the CI run 
      - ss_cold
      - ff_hot
    * - current into VHIGH with VDDA at 0
-     - 9.19 mA
-     - 8.94 mA
-     - 9.55 mA
+     - 9.99 mA
+     - 9.73 mA
+     - 10.39 mA
    * - of which out of the VDDA pin
-     - 9.13 mA
-     - 8.89 mA
-     - 9.49 mA
+     - 9.93 mA
+     - 9.67 mA
+     - 10.32 mA
    * - current into VHIGH once VDDA is up
      - 10.0 uA
      - 9.0 uA
@@ -318,15 +331,15 @@ array off until VDDL passes about 1 V (row vddl_off).
 Full-scale steps
 ----------------
 
-On a full-scale fall the buffer first moves OUT briefly upward, by 9.7 mV at ss_cold, 16.8 mV at
-tt and 26.9 mV at ff_hot, within about 25 ns of the code edge, while the pmos input pair turns
+On a full-scale fall the buffer first moves OUT briefly upward, by 9.7 mV at ss_cold, 16.9 mV at
+tt and 27.1 mV at ff_hot, within about 25 ns of the code edge, while the pmos input pair turns
 on and draws its channel charge from the folding stage. OUT then slews down at the sink current,
 about 0.97 V/us at ss_cold, with no reversal during the ramp at ss_cold and tt (3.7 mV at ff_hot)
 and no excursion beyond the final level. The rising step slews at about 0.8 V/us below the tail
 handover (near 1.2 V) and 1.0 V/us above it at ss_cold, and falls back by up to 19 mV just before
 it settles, as the folding node recovers. The settle bench prints these moves as rise_kick_mv,
-fall_kick_mv, rise_reversal_mv and fall_reversal_mv. The figures come from the CI run named above
-(transistors, extracted string).
+fall_kick_mv, rise_reversal_mv and fall_reversal_mv. The figures come from the run named above
+(transistors, extracted string and switch array).
 
 .. list-table::
    :header-rows: 1
@@ -346,16 +359,16 @@ fall_kick_mv, rise_reversal_mv and fall_reversal_mv. The figures come from the C
      - 1.16 us
    * - code 0 to 63, wrong-way move at the start
      - 0.08 mV
-     - 0.07 mV
-     - 4.15 mV
+     - 0.06 mV
+     - 3.64 mV
    * - code 63 to 0, wrong-way move at the start
-     - 16.8 mV
+     - 16.9 mV
      - 9.7 mV
-     - 26.9 mV
+     - 27.1 mV
    * - code 0 to 63, largest reversal
      - 18.9 mV
-     - 17.9 mV
-     - 11.1 mV
+     - 18.0 mV
+     - 10.6 mV
    * - code 63 to 0, largest reversal
      - 0 mV
      - 0 mV
@@ -367,9 +380,9 @@ Code-change glitch
 A code change that crosses a row, or changes d3 and so the column inversion, can select a
 distant tap for a few nanoseconds while the decoders settle. OUT then moves briefly against the
 direction of the step before it settles. The levels bench prints the largest such move over its
-63 single-code steps upward (glitch_mv, at the code stepped to): 36.3 mV at code 32 at tt,
-12.4 mV at code 40 at ss_cold and 17.9 mV at code 40 at ff_hot in the CI run named above
-(transistors, extracted string).
+63 single-code steps upward (glitch_mv, at the code stepped to): 20.4 mV at code 32 at tt,
+11.1 mV at code 40 at ss_cold and 16.9 mV at code 40 at ff_hot in the run named above
+(transistors, extracted string and switch array).
 
 The step from 31 to 32 changes every bit, and the step from 39 to 40 changes d3:d0 together, so
 both move to the next row while the column inversion flips. Every such excursion is inside the
@@ -548,7 +561,7 @@ loop H:
    + S_{buf} \right] |H(f)|^2 \, df
 
 The parameters at each corner, as the bench model fitted them in the CI run named above (block
-runs with the extracted string and schematic buffer, bias and switch array):
+runs with the extracted string and switch array and the schematic buffer and bias):
 
 .. list-table::
    :header-rows: 1
@@ -581,19 +594,19 @@ runs with the extracted string and schematic buffer, bias and switch array):
      - 37.0
    * - R_on,32 / largest R_on
      - kohm
-     - 2.00 / 4.69
-     - 2.14 / 8.48
-     - 2.03 / 3.70
+     - 2.03 / 4.81
+     - 2.20 / 8.75
+     - 2.03 / 3.71
    * - C_sw,32 + C_in
      - pF
-     - 1.76
-     - 1.84
-     - 1.64
+     - 1.82
+     - 1.89
+     - 1.70
    * - tau_32 / largest tau
      - ns
-     - 77.3 / 136.0
-     - 89.7 / 148.6
-     - 64.0 / 119.5
+     - 79.7 / 138.8
+     - 91.9 / 151.1
+     - 66.4 / 122.4
    * - E(V) over 0.3 to 2.7 V
      - mV
      - 0.038 to 0.103
@@ -633,7 +646,7 @@ runs with the extracted string and schematic buffer, bias and switch array):
      - uV rms
      - 50.8
      - 50.8
-     - 47.6
+     - 47.5
    * - worst level error, model
      - mV
      - 1.889
@@ -641,14 +654,14 @@ runs with the extracted string and schematic buffer, bias and switch array):
      - 1.913
    * - code 32, model / transistors
      - V
-     - 0.84065 / 0.84065
-     - 0.84059 / 0.84059
-     - 0.84074 / 0.84075
+     - 0.84065 / 0.84066
+     - 0.84059 / 0.84060
+     - 0.84075 / 0.84075
    * - abs(model - transistors), code 32
      - mV
-     - 0.0018
-     - 0.0052
-     - 0.0011
+     - 0.0067
+     - 0.0087
+     - 0.0037
 
 The tap's noise at code 46 reads 4kT R_th to within 0.001 % at every corner, so the string adds
 only thermal noise. The loop-gain figures are for 30 pF on OUT.
@@ -659,12 +672,12 @@ Figures
 The figures are drawn by ``make plots`` (scripts/plot_datasheet.py and scripts/plot_string.py)
 from the run folders of the last ``signoff run signoff/nikgam.toml`` and from the built layout.
 The script refuses a run whose inputs differ from the checkout, and each figure names the run
-and commit below its axes. The figures here come from the CI run of commit 2b00cd1.
+and commit below its axes. The figures here come from the run of commit 619e2e9 named above.
 
 .. figure:: levels.png
 
    The 64 levels and their error against the law at each corner (bench levels, 30 pF, 2 us per
-   code, extracted string).
+   code, extracted string and switch array).
 
 .. figure:: settle.png
 
@@ -678,9 +691,18 @@ and commit below its axes. The figures here come from the CI run of commit 2b00c
 
 .. figure:: noise.png
 
-   Output noise density at code 46 (bench noise, .noise with the on switches as 4kT Ron).
+   Output noise density at code 46 (bench noise, .noise with the on switches as 4kT Ron, their
+   share spread over frequency as white noise through the path's transfer).
 
 .. figure:: string_layout.png
 
    The drawn string, 103.5 x 270.8 um, in eight bands inside its ring of dummy units and its
-   substrate tap ring, built by ``make layout`` at commit cc43aa1.
+   substrate tap ring, built by ``make layout`` at commit 619e2e9.
+
+.. figure:: switch_layout.png
+
+   The string and the switch array side by side, the array's west edge facing the string's
+   east edge with the tap ports at the same heights (drawn 12 um apart here), with the
+   bounding-box area of each block, built by ``make layout`` at commit 619e2e9. Each row of
+   eight tap gates sits at the height of its band; the column gates, the two decoders and the
+   XORs lie under the array.

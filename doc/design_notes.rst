@@ -344,6 +344,70 @@ Noise bench on the extracted array
    TEST while the test gate is on. On the schematic array at tt the new bench gives 3.07 kohm
    and 53.2 uV (``signoff sim ... noise --corner tt --schematic``).
 
+Switch array extracted
+   The channel rows on the extracted string and switch array (``signoff run`` on
+   signoff/nikgam.toml at commit 619e2e9) against the last run with the switch array's
+   schematic, which still carried estimated wire loads (CI run of commit 2b00cd1):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Schematic array
+        - Extracted array
+      * - worst level, abs(OUT - law)
+        - 1.912 mV, ff_hot
+        - 1.914 mV, ff_hot
+      * - smallest step
+        - 1.498 mV, ss_cold
+        - 1.498 mV, ss_cold
+      * - settle_rise, settle_fall
+        - 3.03 us, 3.17 us, ss_cold
+        - 3.03 us, 3.17 us, ss_cold
+      * - code-change glitch, tt, ss_cold, ff_hot
+        - 36.3, 12.4, 17.9 mV
+        - 20.4, 11.1, 16.9 mV
+      * - test-pin error
+        - 0.0029 mV, tt
+        - 0.0070 mV, ff_hot
+      * - noise at code 46
+        - 52.8 uV, ss_cold
+        - 52.8 uV, ss_cold
+      * - sel wiring
+        - 30 fF estimated
+        - 31.7 fF extracted
+      * - largest column line wiring
+        - 20 fF estimated
+        - 39.5 fF extracted (line 0)
+
+   The levels and settling times move by under 0.01 mV and 0.01 us. The column lines carry
+   twice the estimated wiring, because each runs the full height of the array, 233 um, over
+   the rows' rails and tracks. The test-pin error rises but stays under a hundredth of its
+   1 mV limit. The glitch at tt falls from 36.3 to 20.4 mV; its cause was not isolated. The
+   VHIGH current into an unpowered channel (record vhigh_unpowered) rises from 9.19 to 9.99 mA
+   at tt, with the drawn gates' junction areas in place of the schematic's single fingers; the
+   share of each junction was not split out.
+
+Tap-to-sel resistance
+   The switch array's own bench (benches/switch_ron.sp) selects every code over 0.3 to 2.7 V
+   in 50 mV steps, reads sel with no current and with 1 uA drawn through the path, and holds
+   every other tap 50 mV away so that a wrong tap shows. The worst path is 8.42 kohm at
+   ss_cold and 1.7 V on the schematic and 8.74 kohm on the extraction (``signoff run
+   signoff/switch.toml``), where each gate is drawn as two fingers of half the width. The
+   generator's comment had each gate at 3.9 kohm at 1.55 V; a probe of the column line on the
+   schematic at ss_cold found 4.25 kohm for each gate at 1.725 V, and the comment now says
+   about 4.3 kohm near 1.7 V. The bench solves each dc point from scratch under the kit's
+   HSPICE mode, which took 4 min 51 s at tt; an idle XSPICE instance puts the sweep on ngspice's
+   warm-started path (about 30 s, agreeing within 0.06 % with reltol 1e-7).
+
+Switch array area
+   The drawn array measures 138.1 x 309.3 um, 42,730 um2, against 28,034 um2 for the string.
+   Its rows follow the string's bands, 8.64 to 43.2 um tall, while a row of gates takes
+   7.9 um, so most of the array's height between rows holds only tracks and column lines. The
+   logic below the array takes 66 um of height, and the XOR stack puts the first column 36 um
+   from the west edge. Moving the XORs under the row decoder would bring the first column to
+   12 um and, by hand estimate from the cell sizes, save about 8,000 um2; it is not done.
+
 Crossings
 ---------
 
@@ -513,9 +577,10 @@ Model
 Model bench over its CPU budget
    The bench was budgeted at 120 s of CPU, and the CI run of commit 056d307 read 185 to 203 s
    at the three corners (cpu_s) while other simulations shared the machine, and that of
-   commit db2ee8e 156 to 168 s (149 to 158 s on commit 2b00cd1). Most of it is the switch array's 64 operating points with their
-   ac runs and the 40 us channel transient. The whole CI run still ends well inside 30 minutes,
-   so the bench was left as it is.
+   commit db2ee8e 156 to 168 s (149 to 158 s on commit 2b00cd1). Most of it is the switch
+   array's 64 operating points with their ac runs and the 40 us channel transient. With the
+   extracted switch array the run of commit 619e2e9 read 194 to 226 s. The whole CI run still
+   ends inside 30 minutes, so the bench was left as it is.
 
 Slew fitted on the steady part of the step
    The model took its slew rates as the mean between 0.8 and 2.2 V, which folded the climb-back

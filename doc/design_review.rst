@@ -385,3 +385,57 @@ Review of the plan beyond the specification
        for a 10 us aperture. The scan bench reads over a 10 us aperture from strobe + 100 us and
        fails if the next strobe falls inside it.
      - datasheet test procedure; rows scan and scan_out
+
+Review of the drawn switch array
+--------------------------------
+
+With the switch array drawn and signed off in its own configuration, the channel was run on
+both extracted blocks and read against the last run on the schematic array: the layout as
+built (DRC, LVS, the row-swap fault and the picture beside the string), the extracted netlist's
+capacitances, the planted faults of the switch generator, and every channel bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The faults xor_from_d4, open_tap1_nmos and clamp_gates_swapped patched the text of the
+       switch netlist. With the array simulated from its layout they would have failed LVS and
+       left their rows unguarded.
+     - serious
+     - The XOR inputs, the tap gates' gate nets and the clamp's gate nets are functions of
+       scripts/gen_switch.py that the layout script draws from, and each fault rebuilds both.
+     - faults xor_from_d4, open_tap1_nmos and clamp_gates_swapped in signoff/nikgam.toml
+   * - L2
+     - The noise bench named the on gates of code 46, which the extracted array numbers
+       anew, so the stretch row noise went unmeasured.
+     - serious
+     - The on gates are found by their nets in the simulated netlist, and their series
+       resistance is read across them with 0.1 uA through the test gate.
+     - row noise; tests/test_post_noise.py
+   * - L3
+     - The column lines carry 34.8 to 39.5 fF of wiring against 20 fF estimated, and the row
+       selects 25.6 to 46.8 fF against 15 fF.
+     - minor
+     - None needed; every channel row runs on the extraction and moves by under 0.01 mV or
+       0.01 us.
+     - extraction record in design_notes.rst
+   * - L4
+     - The tap-to-sel resistance had no row of its own, and the generator's comment put each
+       gate at 3.9 kohm where the bench finds 4.25 kohm at ss_cold.
+     - minor
+     - Row tap_to_sel (25 kohm, 8.74 kohm extracted) and row own_tap in signoff/switch.toml;
+       the comment corrected.
+     - rows tap_to_sel and own_tap
+   * - L5
+     - The drawn array takes 42,730 um2 against 28,034 um2 for the string, most of it free
+       height between rows that follow the bands and a 36 um strip west of the first column.
+     - minor
+     - Not fixed. Moving the XORs under the row decoder would save about 8,000 um2 by hand
+       estimate.
+     - area record in design_notes.rst

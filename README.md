@@ -24,85 +24,94 @@ supply VDDL through level shifters.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (`make records`, then `make check`,
-which runs `signoff run` on signoff/nikgam.toml and signoff/string.toml) on commit 2b00cd1, on
-2026-12-24. The string is simulated from its Magic layout, extracted with capacitance only, in
-every channel bench, in the taps bench and in the model's block runs. The buffer, bias,
-interface and switch array are simulated from their schematics. Each figure is the worst over
-the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high resistors and capacitors) and ff_hot
-(3.6 V, 85 C, low resistors and capacitors), or over 30 fixed-seed mismatch samples at tt where
-the row says so. The verdict was SIGNOFF PASS for both configurations. The CI run took 1,063 s
-on 8 cores, while the model studies ran beside it on two more.
+Every figure below comes from `signoff run` on signoff/nikgam.toml, signoff/string.toml and
+signoff/switch.toml and from `make records`, run on commit 619e2e9 on 2026-12-24, the same steps
+that `make check` and `.ci/run` take. The string and the switch array are simulated from their
+Magic layouts, extracted with capacitance only, in every channel bench and in the model's block
+runs. The buffer, bias and interface are simulated from their schematics. Each figure is the
+worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high resistors and capacitors)
+and ff_hot (3.6 V, 85 C, low resistors and capacitors), or over 30 fixed-seed mismatch samples at
+tt where the row says so. The verdict was SIGNOFF PASS for all three configurations. The channel
+configuration took 21 minutes on 8 cores.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| levels_tt, largest abs(OUT - law) | 15 mV max | 1.887 mV | tt | extracted string, schematic blocks | met |
-| levels | 15 mV max | 1.912 mV | ff_hot | extracted string, schematic blocks | met |
-| levels_mismatch | 15 mV max | 4.489 mV | tt, sample 11 | extracted string, schematic blocks | met |
-| monotonic, smallest step | 0 mV min | 1.498 mV | ss_cold | extracted string, schematic blocks | met |
-| monotonic_mismatch | 0 mV min | 1.479 mV | tt, sample 7 | extracted string, schematic blocks | met |
+| levels_tt, largest abs(OUT - law) | 15 mV max | 1.894 mV | tt | extracted string and switch array, schematic blocks | met |
+| levels | 15 mV max | 1.914 mV | ff_hot | extracted string and switch array, schematic blocks | met |
+| levels_mismatch | 15 mV max | 4.538 mV | tt, sample 18 | extracted string and switch array, schematic blocks | met |
+| monotonic, smallest step | 0 mV min | 1.498 mV | ss_cold | extracted string and switch array, schematic blocks | met |
+| monotonic_mismatch | 0 mV min | 1.477 mV | tt, sample 7 | extracted string and switch array, schematic blocks | met |
 | tap_table, string alone | 4 mV max | 1.785 mV | ss_cold | extracted string | met |
+| tap_to_sel, switch array alone, 0.3 to 2.7 V, every code | 25 kohm max | 8.74 kohm | ss_cold, 1.7 V | extracted switch array | met |
+| own_tap, codes whose sel sits over 1 mV from their own tap | 0 max | 0 | every corner | extracted switch array | met |
 | offset, mean +/- 3 sigma of 30 | +/-7 mV | 3.901 mV | tt, 0.5 V | schematic buffer and bias | met |
 | phase_margin, 5 inputs, 5 and 30 pF, 76 kohm source | 55 deg min | 69.4 deg | ff_hot, 30 pF, 1.5 V | schematic buffer and bias | met |
 | phase_margin_handover, 25 mV input sweep, 76 kohm source | 55 deg min | 68.6 deg | ff_hot, 30 pF | schematic buffer and bias | met |
 | headroom, smallest Vds - Vdsat in the buffer | 100 mV min | 119.4 mV | ss_cold, 0.3 V | schematic buffer and bias | met |
-| settle_rise, code 0 to 63 | 5 us max | 3.03 us | ss_cold | extracted string, schematic blocks | met |
-| settle_fall, code 63 to 0 | 5 us max | 3.17 us | ss_cold | extracted string, schematic blocks | met |
-| test_pin, abs(TEST - unloaded tap) 100 us after the strobe | 1 mV max | 0.0029 mV | tt | extracted string, schematic blocks | met |
-| scan, abs(TEST - unloaded tap) at the reads, sequencer RTL through d_cosim, codes 0, 63, 1 | 1 mV max | 0.00014 mV | tt | RTL in Icarus, extracted string, schematic blocks | met |
-| scan_out, abs(OUT - law) at the same reads | 15 mV max | 1.363 mV | ff_hot | RTL in Icarus, extracted string, schematic blocks | met |
-| supply_current, VDDA, string excluded | 220 uA max | 155.6 uA | tt | extracted string, schematic blocks | met |
+| settle_rise, code 0 to 63 | 5 us max | 3.03 us | ss_cold | extracted string and switch array, schematic blocks | met |
+| settle_fall, code 63 to 0 | 5 us max | 3.17 us | ss_cold | extracted string and switch array, schematic blocks | met |
+| test_pin, abs(TEST - unloaded tap) 100 us after the strobe | 1 mV max | 0.0070 mV | ff_hot | extracted string and switch array, schematic blocks | met |
+| scan, abs(TEST - unloaded tap) at the reads, sequencer RTL through d_cosim, codes 0, 63, 1 | 1 mV max | 0.00028 mV | ff_hot | RTL in Icarus, extracted string and switch array, schematic blocks | met |
+| scan_out, abs(OUT - law) at the same reads | 15 mV max | 1.363 mV | ff_hot | RTL in Icarus, extracted string and switch array, schematic blocks | met |
+| supply_current, VDDA, string excluded | 220 uA max | 155.6 uA | tt | extracted string and switch array, schematic blocks | met |
 | startup time | 10 us max | 0.170 us | tt | schematic bias and buffer | met |
 | startup_current | 0.5 uA min | 9.61 uA | ss_cold | schematic bias and buffer | met |
-| vddl_off, mean excess VHIGH current of the first microsecond | 0.5 uA max | 5.7e-6 uA | ss_cold | extracted string, schematic blocks | met |
-| vddl_off_out, abs(OUT - t0) with VDDL at 0 | 5 mV max | 0.128 mV | ff_hot | extracted string, schematic blocks | met |
-| model_agreement, abs(model - transistors) at code 32 | 3 mV max | 0.0052 mV | ss_cold | model from block runs against the channel | met |
-| noise at code 46 (stretch), on switches as 4kT Ron | 150 uV max | 52.8 uV | ss_cold | .noise estimate, extracted string, schematic blocks | met |
+| vddl_off, mean excess VHIGH current of the first microsecond | 0.5 uA max | 1.0e-5 uA | ss_cold | extracted string and switch array, schematic blocks | met |
+| vddl_off_out, abs(OUT - t0) with VDDL at 0 | 5 mV max | 0.128 mV | ff_hot | extracted string and switch array, schematic blocks | met |
+| model_agreement, abs(model - transistors) at code 32 | 3 mV max | 0.0087 mV | ss_cold | model from block runs against the channel | met |
+| noise at code 46 (stretch), on switches as 4kT Ron | 150 uV max | 52.8 uV | ss_cold | .noise estimate, extracted string and switch array, schematic blocks | met |
 | logic_bench, mismatches against the reference model | 0 max | 0 | no corner | sequencer RTL in Icarus | met |
 | logic_reset, X or Z outputs after reset | 0 max | 0 | no corner | sequencer RTL in Icarus | met |
 | flow_violations, routing DRC and antenna | 0 max | 0 | slow and fast Liberty | routed sequencer, OpenROAD | met |
 | flow_setup, 20 ns with a 5% derate | 0 ns min | 3.717 ns | slow and fast Liberty | routed sequencer, OpenROAD | met |
 | flow_hold, with a 5% derate | 0 ns min | 0.106 ns | slow and fast Liberty | routed sequencer, OpenROAD | met |
 
-The rows headroom, phase_margin_handover, vddl_off, vddl_off_out, scan and scan_out are the
-project's own, and tap_table is held a second time in signoff/string.toml, where it runs beside
-the string's DRC (KLayout and Magic), LVS and extraction. The stability rows drive the buffer
+The rows headroom, phase_margin_handover, vddl_off, vddl_off_out, scan, scan_out, tap_to_sel and
+own_tap are the project's own. tap_table is held a second time in signoff/string.toml, where it
+runs beside the string's DRC (KLayout and Magic), LVS and extraction, and tap_to_sel and own_tap
+run in signoff/switch.toml beside the switch array's DRC, LVS and extraction. The stability rows drive the buffer
 through 76 kohm, the largest resistance that sel sees in the channel. The settle bench also
 prints the largest excursion beyond the final level, under 0.001 mV on both edges at every
 corner in the same run.
 
 The planted faults are patches that signoff applies to a copy, and the run above caught each of
 them: xor_from_d4 (column XORs fed from d4) by levels_tt at 460.7 mV, detector_sense_on_vdda
-(the VDDL detector's sense gate on VDDA) by vddl_off at 3.97 to 5.35 uA, clamp_gates_swapped
+(the VDDL detector's sense gate on VDDA) by vddl_off at 4.55 to 5.99 uA, clamp_gates_swapped
 (the gates of the sel clamp swapped, so sel floats while en is low) by vddl_off_out at 1,199 to
-1,349 mV, open_tap1_nmos (tap 1's nfet held off) by scan at 784 to 990 mV, unequal_pmos_pair
+1,364 mV, open_tap1_nmos (tap 1's nfet held off) by scan at 758 to 967 mV, unequal_pmos_pair
 (one device of the buffer's pmos input pair at w=46 instead of 64) by levels at 32.6 to
 61.7 mV, scan_without_inversion (the scan losing its inversion of odd steps) by logic_bench
-with 30,604 mismatches, and tap_strap_entry_head (each tap strapped to the wrong head of its
-segment) by the string's LVS. On a copy with unequal_pmos_pair, the scan bench at tt read OUT
+with 30,604 mismatches, tap_strap_entry_head (each tap strapped to the wrong head of its
+segment) by the string's LVS, and row_selects_swapped (rows 2 and 3 of the switch array taking
+each other's selects) by the switch array's LVS. The three faults of the switch generator
+change functions that both the netlist and the layout are drawn from, so they reach the
+extracted array that the channel benches simulate. On a copy with unequal_pmos_pair, the scan bench at tt read OUT
 42.8 mV from the law (row scan_out), and the model bench at tt moved its code-32 level by
 41 mV (doc/design_notes.rst).
 
 ### Records
 
-Figures that no row judges, made in the same CI run by `make records` and by the levels and settle
-benches:
+Figures that no row judges, made in the same run by `make records` and by the levels, settle and
+noise benches:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vhigh_unpowered, current into VHIGH with VDDA at 0 | 9.19 mA | 8.94 mA | 9.55 mA |
-| vhigh_unpowered, of which back out of the VDDA pin | 9.13 mA | 8.89 mA | 9.49 mA |
+| vhigh_unpowered, current into VHIGH with VDDA at 0 | 9.99 mA | 9.73 mA | 10.39 mA |
+| vhigh_unpowered, of which back out of the VDDA pin | 9.93 mA | 9.67 mA | 10.32 mA |
 | vhigh_unpowered, VHIGH current once VDDA is up | 10.0 uA | 9.0 uA | 11.3 uA |
-| levels, largest wrong-way move after a single-code step | 36.3 mV (code 32) | 12.4 mV (code 40) | 17.9 mV (code 40) |
-| settle, wrong-way move at the start of code 63 to 0 | 16.8 mV | 9.7 mV | 26.9 mV |
-| settle, largest reversal during code 0 to 63 | 18.9 mV | 17.9 mV | 11.1 mV |
+| levels, largest wrong-way move after a single-code step | 20.4 mV (code 32) | 11.1 mV (code 40) | 16.9 mV (code 40) |
+| settle, wrong-way move at the start of code 63 to 0 | 16.9 mV | 9.7 mV | 27.1 mV |
+| settle, largest reversal during code 0 to 63 | 18.9 mV | 18.0 mV | 10.6 mV |
 | settle, largest reversal during code 63 to 0 | 0 mV | 0 mV | 3.7 mV |
+| noise, series resistance of the two on gates at code 46 | 3.10 kohm | 6.00 kohm | 2.49 kohm |
 
 Each block's shortest bench was also run once at four crossings of the corner settings (slow
 and cold at VDDA 3.6 V, fast and hot at VDDA 3.0 V, slow at 85 C with high resistors, fast at
--20 C with low resistors) by `make -j4 crossings` on commit 2b00cd1, outside CI. Every row
-held there, and doc/design_notes.rst records the figures. The model's studies of all 64 levels, all 4,032
-code-to-code transitions and 100,000 mismatch draws are in doc/model_results.rst.
+-20 C with low resistors) by `make -j4 crossings` on commit 2b00cd1, outside CI, with the switch
+array still simulated from its schematic. Every row held there, and doc/design_notes.rst records
+the figures. The model's studies of all 64 levels, all 4,032
+code-to-code transitions and 100,000 mismatch draws are in doc/model_results.rst, run on commit
+2b00cd1 before the switch array was drawn.
 
 ## Ports
 
@@ -127,8 +136,8 @@ code-0 tap, so OUT sits at VLOW.
 
 | Cell | File | Contents |
 |---|---|---|
-| nikgam_string | cells/nikgam_string.spice, build/layout/nikgam_string.mag | 565 identical res_high_po units (2.85 x 4 um) in series and parallel groups, typed out by scripts/gen_string.py and drawn by scripts/draw_string.py |
-| nikgam_switch | cells/nikgam_switch.spice | 64 tap gates, 8 column gates, two 3-to-8 decoders with enable, three column XORs, the gate that holds sel at t0 while en is low, generated by scripts/gen_switch.py |
+| nikgam_string | cells/nikgam_string.spice, build/layout/string/nikgam_string.mag | 565 identical res_high_po units (2.85 x 4 um) in series and parallel groups, typed out by scripts/gen_string.py and drawn by scripts/draw_string.py |
+| nikgam_switch | cells/nikgam_switch.spice, build/layout/switch/nikgam_switch.mag | 64 tap gates, 8 column gates, two 3-to-8 decoders with enable, three column XORs, the gate that holds sel at t0 while en is low, typed out by scripts/gen_switch.py and drawn by scripts/draw_switch.py |
 | nikgam_buffer | cells/nikgam_buffer.spice | two-stage Miller amplifier, complementary input pairs with a tail current switch on its own reference, folded cascode, class-A output, Cc with nulling resistor |
 | nikgam_bias | cells/nikgam_bias.spice | beta multiplier on res_high_po with a start-up that is off once running |
 | nikgam_iface | cells/nikgam_iface.spice | seven level shifters, VDDL-present detector, test gate |
@@ -151,7 +160,7 @@ string and the buffer offset).
 
 The string is drawn by scripts/draw_string.py, which takes its segment list from
 scripts/gen_string.py, so the layout and the netlist come from one tap table. The script types
-out a Magic script, and `make layout` runs it in batch and writes build/layout/nikgam_string.mag
+out a Magic script, and `make layout` runs it in batch and writes build/layout/string/nikgam_string.mag
 with the kit's unit cell beside it. Neither the GDS nor the .mag is committed.
 
 Every unit is the kit's res_high_po cell (w 2.85 um, l 4.0 um, 2.85 x 8.16 um with its heads)
@@ -199,19 +208,63 @@ with 60 vias each, vlow to the south edge and vhigh to the north.
 doc/string_layout.png is made from the built layout by `$PYTHON_EXE scripts/plot_string.py` after
 `make layout`.
 
+## Switch array layout
+
+The switch array is drawn by scripts/draw_switch.py against the string's east edge. It takes the
+tap heights from scripts/draw_string.py and every connection that the netlist makes (the column
+order of each row, the XOR inputs, the gate nets of each tap gate and of the sel clamp) from
+scripts/gen_switch.py, so the layout, the netlist and the string cannot disagree. `make layout`
+draws it in batch into build/layout/switch with its cells beside it.
+
+Every device comes from the kit's generator. The gate cell (nikgam_switch_tg) is drawn once and
+placed 72 times. It stacks an nfet of two 1.5 um fingers under a pfet of two 3 um fingers, both
+l 0.5 um, with their outer strips joined as the tap side and the middle strip as the column side,
+between a vss rail with its substrate tap and a vdda rail with its well tap, 12 um wide and
+7.9 um tall. Row r of eight gates sits at the height of band r of the string, placed so that as
+many of the band's tracks as possible land on the tap strips. Each tap's metal2 track runs
+straight in from the west edge to its gate, and in bands 2, 4 and 6, whose tracks spread over
+more than a gate's height, the last step is a metal3 jog. The column lines run north to south
+on metal3 over the middle strips, and the row selects run along their rows on metal2.
+
+Under the array sit the column gates and the sel clamp in one row, the column decoder directly
+under the column gates, and the row decoder half a column east of it, so each row's two selects
+rise on metal3 through the free middle of their column. Both decoders are one cell
+(nikgam_switch_dec3) placed twice. The three XORs and the clamp's select driver stand west of
+the decoders, and the address and enable arrive on a metal2 bus along the south edge. Two
+metal4 trunks east of the array and two west of the XORs carry vdda and vss.
+
+| Port | Layer | Place |
+|---|---|---|
+| t0 to t63 | metal2 | west edge, at the heights and in the order of the string's east edge |
+| sel | metal2 | east edge, beside the column gates, facing the buffer |
+| a0 to a5, a0b to a5b, en | metal2 | south bus, west end |
+| vdda, vss | metal4 | trunks east of the array |
+
+| Figure | Value | Source |
+|---|---|---|
+| size | 138.1 x 309.3 um, 42,730 um2 | signoff nikgam_switch.area_um2, run above |
+| devices | 500, the 356 of the schematic with each of the 72 gates drawn as two fingers a device | extraction |
+| wiring capacitance | 2,823 fF in all; sel 31.7 fF, column lines 34.8 to 39.5 fF, row selects 25.6 to 46.8 fF | extraction, capacitance only |
+| rows of gates, lower edge | 10.35, 19.95, 44.92, 71.79, 106.35, 140.91, 191.81 and 235.01 um | printed by scripts/draw_switch.py |
+
+![string and switch array](doc/switch_layout.png)
+
+doc/switch_layout.png shows the string and the switch array side by side from the built layouts,
+made by `$PYTHON_EXE scripts/plot_string.py ... --switch ...` (`make plots`).
+
 ## Use
 
 The project needs ngspice, Magic, KLayout, Icarus Verilog (iverilog and vvp, with ngspice's
 d_cosim), Yosys with read_slang, OpenROAD with its flow scripts in $FLOW_HOME (platform
 sky130hd), the sky130A PDK under $PDK_ROOT, Python 3 with numpy and pytest (matplotlib for the
 plots only), and `signoff`, the sign-off command of the project, which judges every row of the
-specification over the corners and mismatch samples and checks the drawn string with DRC, LVS
-and extraction. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
+specification over the corners and mismatch samples and checks the drawn string and switch
+array with DRC, LVS and extraction. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ```
 make                 # generate the netlists, draw the string and run the channel at tt, printing the 64 levels and their error
-make layout          # draw the string into build/layout
+make layout          # draw the string and the switch array into build/layout
 make scan            # sequencer RTL driving the channel through d_cosim at tt, codes 0, 63 and 1
 make logic           # the sequencer's testbench and reset test in Icarus
 make flow            # the sequencer through the stock OpenROAD flow, slow and fast corners
