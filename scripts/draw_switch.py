@@ -167,17 +167,11 @@ def draw():
     lines.append("units microns")
     gate_cell(script, "nikgam_switch_tg", gen_switch.TAP_GATE, 2, PITCH)
     gate_cell(script, "nikgam_switch_clamp", gen_switch.CLAMP, 1, PITCH)
-    logic_pins = {}
+    logic_lines, logic_pins = {}, {}
     for cell, function in (("dec3", draw_switch_logic.decoder), ("xor", draw_switch_logic.xor),
                            ("inv", draw_switch_logic.inverter)):
-        cell_lines, logic_pins[cell] = function()
-        lines += cell_lines
-        if cell == "dec3":
-            decoder_lines = cell_lines
-        elif cell == "xor":
-            xor_lines = cell_lines
-        else:
-            inverter_lines = cell_lines
+        logic_lines[cell], logic_pins[cell] = function()
+        lines += logic_lines[cell]
     lines += ["load nikgam_switch", "box values 0 0 0 0"]
 
     def place(cell, name, x, y):
@@ -259,7 +253,7 @@ def draw():
 
     # decoders under the column gates; the row decoder half a column east, so its selects rise
     # through the free middle of every column
-    decoder_h = outline(decoder_lines)[1]
+    decoder_h = outline(logic_lines["dec3"])[1]
     column_decoder = (slot(0), snap(gate_row - GAP - decoder_h))
     row_decoder = (slot(0) + PITCH / 2, snap(column_decoder[1] - GAP - decoder_h))
     place("nikgam_switch_dec3", "columns", *column_decoder)
@@ -300,8 +294,8 @@ def draw():
 
     # xors stacked west of the decoders, each a few um east of the one below so its inputs
     # rise past the others; the select driver of the clamp above them
-    xor_w, xor_h = outline(xor_lines)
-    inverter_w, inverter_h = outline(inverter_lines)
+    xor_w, xor_h = outline(logic_lines["xor"])
+    inverter_w, inverter_h = outline(logic_lines["inv"])
     driver = (snap(slot(-1) + GATE_VIA["n"] - 1.0 - inverter_w), snap(gate_row - GAP - inverter_h))
     place("nikgam_switch_inv", "driver", *driver)
     xors = []
