@@ -275,8 +275,8 @@ def draw():
         bottom = heights[row]
         for kind, name in (("n", f"s{row}"), ("p", f"s{row}b")):
             y = snap(bottom + sum(GATE_BAR[kind]) / 2)
-            for column in range(COLUMNS):
-                code = COLUMNS * row + (column if row % 2 == 0 else COLUMNS - 1 - column)
+            for code in range(COLUMNS * row, COLUMNS * (row + 1)):
+                column = gen_switch.physical_column(code)
                 net = gen_switch.tap_gate_nets(code)["np".index(kind)]
                 if net == ("vss" if kind == "n" else "vdda"):
                     # gate held off by its own rail
@@ -332,26 +332,23 @@ def draw():
         script.via("metal2", "metal3", x, bus[name])
         script.vline("metal3", x, bus[name], y)
 
+    def feed(name, x, x_in, y_in):
+        """Up from the bus at x, then east or west on metal2 onto an input pin."""
+        rise(name, x, y_in)
+        script.via("metal2", "metal3", x, y_in)
+        script.hline("metal2", x, x_in, y_in)
+
     for bit, origin in enumerate(xors):
         for port, name in zip(("a", "ab", "b", "bb"), gen_switch.xor_inputs(bit)):
             rise(name, *pin("xor", origin, port))
     for index, (port, name) in enumerate(zip(("x0", "x1", "x2", "x0b", "x1b", "x2b", "en"),
                                               ("a3", "a4", "a5", "a3b", "a4b", "a5b", "en"))):
-        x = snap(slot(0) + 0.5 + BUS_PITCH * index)
-        x_in, y_in = pin("dec3", row_decoder, port)
-        rise(name, x, y_in)
-        script.via("metal2", "metal3", x, y_in)
-        script.hline("metal2", x, x_in, y_in)
-    x_in, y_in = pin("dec3", column_decoder, "en")
-    rise("en", channel[6], y_in)
-    script.via("metal2", "metal3", channel[6], y_in)
-    script.hline("metal2", channel[6], x_in, y_in)
+        feed(name, snap(slot(0) + 0.5 + BUS_PITCH * index), *pin("dec3", row_decoder, port))
+    feed("en", channel[6], *pin("dec3", column_decoder, "en"))
 
     # enable onto the driver and the clamp, the driver onto the clamp's other gate
     x_in, y_in = pin("inv", driver, "in")
-    rise("en", x_in - 0.8, y_in)
-    script.via("metal2", "metal3", x_in - 0.8, y_in)
-    script.hline("metal2", x_in - 0.8, x_in, y_in)
+    feed("en", x_in - 0.8, x_in, y_in)
     x_out, y_out = pin("inv", driver, "out")
     for kind, net in gen_switch.CLAMP_GATES.items():
         x, y = selects[-1, kind]

@@ -122,7 +122,6 @@ def netlist():
               f"xcolumns c0 c1 c2 c0b c1b c2b en {columns} vdda vss nikgam_switch_dec3", "",
               "* tap gates onto the column lines"]
     for code in range(ROWS * COLUMNS):
-        row = code // COLUMNS
         column = physical_column(code)
         lines.append(f"xtap{code} t{code} line{column} {' '.join(tap_gate_nets(code))} vdda vss nikgam_switch_tg")
     lines += ["", "* column gates onto sel"]
