@@ -21,8 +21,8 @@ set wr_vecnames
 option numdgt=7
 
 * The probes name schematic devices. Once the buffer is drawn, run this bench with --schematic.
-set pmos = ( xbuffer.xmbp xbuffer.xmrn xbuffer.xmrh xbuffer.xmvp xbuffer.xmt xbuffer.xmp1 xbuffer.xmp2 xbuffer.xmsw xbuffer.xmbl xbuffer.xmf1 xbuffer.xmf2 xbuffer.xmc1 xbuffer.xmc2 xbuffer.xmo xbias.xm3 xbias.xm4 xbias.xm5 )
-set nmos = ( xbuffer.xmbn xbuffer.xmvn xbuffer.xmvh xbuffer.xmrp xbuffer.xmsd xbuffer.xmtn xbuffer.xmn1 xbuffer.xmn2 xbuffer.xmd1 xbuffer.xmd2 xbuffer.xmm1 xbuffer.xmm2 xbuffer.xms xbias.xm1 xbias.xm2a xbias.xm6 )
+set pmos = ( xbuffer.xmbp xbuffer.xmrn xbuffer.xmrh xbuffer.xmvp xbuffer.xmqp1 xbuffer.xmqp2 xbuffer.xmsn xbuffer.xmt xbuffer.xmp1 xbuffer.xmp2 xbuffer.xmsw xbuffer.xmbl xbuffer.xmcd xbuffer.xmca1 xbuffer.xmca2 xbuffer.xmf1 xbuffer.xmf2 xbuffer.xmc1 xbuffer.xmc2 xbuffer.xmfp xbuffer.xmap xbuffer.xmop xbias.xm3 xbias.xm4 xbias.xm5 )
+set nmos = ( xbuffer.xmbn xbuffer.xmvn xbuffer.xmvh xbuffer.xmrp xbuffer.xmsp xbuffer.xmqn1 xbuffer.xmqn2 xbuffer.xmsd xbuffer.xmtn xbuffer.xmcs xbuffer.xmn1 xbuffer.xmn2 xbuffer.xmfn xbuffer.xman xbuffer.xmd1 xbuffer.xmd2 xbuffer.xmm1 xbuffer.xmm2 xbuffer.xmon xbias.xm1 xbias.xm2a xbias.xm6 )
 set columns = ( v(inp) v(out) )
 foreach device $pmos
   set model = @m.{$device}.msky130_fd_pr__pfet_g5v0d10v5

@@ -40,7 +40,7 @@ shell rm -f scan.vvp
 shell iverilog -g2012 -o scan.vvp $ROOT/rtl/nikgam_seq.sv $ROOT/benches/scan_wrapper.v
 save v(test) v(out) v(ref1) v(ref_low) v(ref_high) v(vlow) v(vhigh) v(vddl) v(test_en) v(strobe)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-tran 50n 385u
+tran 50n 385u 0 500n
 wrdata scan.txt v(test) v(out) v(ref1) v(ref_low) v(ref_high) v(vlow) v(vhigh) v(vddl) v(test_en) v(strobe)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .endc

@@ -18,7 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vddl) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-tran 5n 30u
+tran 5n 30u 0 20n
 wrdata settle.txt v(out) v(vddl) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .endc
 .end

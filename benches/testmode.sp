@@ -20,7 +20,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(test) v(ref46) v(ref_low) v(ref_high) v(vddl) v(test_en) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-tran 50n 511u
+tran 50n 511u 0 500n
 wrdata testmode.txt v(test) v(ref46) v(ref_low) v(ref_high) v(vddl) v(test_en)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .endc

@@ -8,8 +8,8 @@ XM2a pg nb rs vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 p
 XM2b pg nb rs vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2c pg nb rs vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2d pg nb rs vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sets 5 uA at tt
-XR1 rs vss vss sky130_fd_pr__res_high_po w=0.69 l=72
+* sets 2.5 uA at tt
+XR1 rs vss vss sky130_fd_pr__res_high_po w=0.69 l=102
 XM3 pg pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4 nb pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -4,23 +4,28 @@ import pytest
 import post_headroom
 from spicedata import DataError
 
-LEVELS = np.round(np.arange(0.3, 2.71, 0.6), 3)
+LEVELS = np.array([0.3, 0.9, 1.2, 1.5, 2.1, 2.7])
+PMOS = ("xmbp", "xmrn", "xmrh", "xmvp", "xmqp1", "xmqp2", "xmsn", "xmt", "xmp1", "xmp2", "xmsw", "xmbl", "xmcd",
+        "xmca1", "xmca2", "xmf1", "xmf2", "xmc1", "xmc2", "xmfp", "xmap", "xmop", "xm3", "xm4", "xm5")
+
+
+def at(volts):
+    return int(np.flatnonzero(np.isclose(LEVELS, volts))[0])
 
 
 def healthy():
     """Every device 0.5 V over vdsat, 10 uA, pmos values negative as the kit prints them."""
     devices = {}
     for device in post_headroom.ALWAYS + post_headroom.HANDOVER:
-        sign = -1 if device.split(".")[1] in ("xmbp", "xmrn", "xmvp", "xmt", "xmp1", "xmp2", "xmsw", "xmbl", "xmf1",
-                                              "xmf2", "xmc1", "xmc2", "xmo", "xm3", "xm4", "xm5") else 1
+        sign = -1 if device.split(".")[1] in PMOS else 1
         devices[device] = {"sign": sign, "vds": np.full(len(LEVELS), 0.7), "vdsat": np.full(len(LEVELS), 0.2),
                            "id": np.full(len(LEVELS), 10e-6)}
     return devices
 
 
-def write(directory, devices, levels=LEVELS, drop=None):
+def write(directory, devices, levels=LEVELS, drop=None, out=None):
     names = ["v-sweep", "v(inp)", "v(out)"]
-    columns = [levels, levels, levels]
+    columns = [levels, levels, levels if out is None else out]
     for device, values in devices.items():
         kind = "pfet" if values["sign"] < 0 else "nfet"
         for key in ("vds", "vdsat", "id"):
@@ -46,7 +51,7 @@ def run(tmp_path, capsys, devices):
 
 def test_known_margin_and_input(tmp_path, capsys):
     devices = healthy()
-    devices["xbuffer.xmt"]["vds"][4] = 0.323
+    devices["xbuffer.xmt"]["vds"][at(2.7)] = 0.323
     result = run(tmp_path, capsys, devices)
     assert result["margin_mv"] == pytest.approx(123, abs=0.01)
     assert result["vin_v"] == pytest.approx(2.7)
@@ -56,17 +61,17 @@ def test_known_margin_and_input(tmp_path, capsys):
 
 def test_triode_reads_negative(tmp_path, capsys):
     devices = healthy()
-    devices["xbuffer.xmd1"]["vds"][2] = 0.15
+    devices["xbuffer.xmd1"]["vds"][at(1.5)] = 0.15
     result = run(tmp_path, capsys, devices)
     assert result["margin_mv"] == pytest.approx(-50, abs=0.01)
     assert result["vin_v"] == pytest.approx(1.5)
 
 
-@pytest.mark.parametrize("order", [("xbuffer.xmf1", "xbuffer.xms"), ("xbuffer.xms", "xbuffer.xmf1")])
+@pytest.mark.parametrize("order", [("xbuffer.xmf1", "xbuffer.xmon"), ("xbuffer.xmon", "xbuffer.xmf1")])
 def test_worst_of_two_in_either_order(tmp_path, capsys, order):
     devices = healthy()
     devices[order[0]]["vds"][0] = 0.28
-    devices[order[1]]["vds"][3] = 0.33
+    devices[order[1]]["vds"][at(2.1)] = 0.33
     result = run(tmp_path, capsys, devices)
     assert result["margin_mv"] == pytest.approx(80, abs=0.01)
     assert result["vin_v"] == pytest.approx(LEVELS[0])
@@ -91,8 +96,8 @@ def test_active_pair_is_judged(tmp_path, capsys):
 
 def test_idle_device_that_must_stay_saturated_is_judged(tmp_path, capsys):
     devices = healthy()
-    devices["xbuffer.xmo"]["id"][4] = 1e-9
-    devices["xbuffer.xmo"]["vds"][4] = 0.1
+    devices["xbuffer.xmon"]["id"][at(2.7)] = 1e-9
+    devices["xbuffer.xmon"]["vds"][at(2.7)] = 0.1
     result = run(tmp_path, capsys, devices)
     assert result["margin_mv"] == pytest.approx(-100, abs=0.01)
 
@@ -123,3 +128,33 @@ def test_garbled_table_fails(tmp_path):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(DataError):
         post_headroom.measure(str(tmp_path))
+
+
+@pytest.mark.parametrize("currents, low, high", [
+    ([12e-6, 14e-6, 15e-6, 16e-6, 17e-6, 18e-6], 12, 18),
+    ([18e-6, 17e-6, 15e-6, 14e-6, 13e-6, 12e-6], 18, 12),
+])
+def test_quiescent_current_at_three_inputs(tmp_path, capsys, currents, low, high):
+    devices = healthy()
+    devices["xbuffer.xmop"]["id"] = -np.array(currents)
+    result = run(tmp_path, capsys, devices)
+    assert result["iq_low_ua"] == pytest.approx(low)
+    assert result["iq_mid_ua"] == pytest.approx(15)
+    assert result["iq_high_ua"] == pytest.approx(high)
+    assert result["iq_spread_pct"] == pytest.approx(50)
+
+
+def test_missing_quiescent_input_fails(tmp_path):
+    devices = healthy()
+    write(tmp_path, devices, levels=LEVELS + 0.05)
+    with pytest.raises(DataError):
+        post_headroom.measure(str(tmp_path))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_systematic_offset_either_sign(tmp_path, capsys, sign):
+    devices = healthy()
+    write(tmp_path, devices, out=LEVELS + sign * np.array([0.1, 0.2, 0.3, 0.4, 2.5, 0.6]) * 1e-3)
+    post_headroom.measure(str(tmp_path))
+    result = figures(capsys.readouterr().out)
+    assert result["offset_max_mv"] == pytest.approx(2.5, abs=1e-6)

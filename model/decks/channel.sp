@@ -17,7 +17,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(out) v(vlow) v(vhigh) v(d5)
-tran 20n 40u
+tran 20n 40u 0 200n
 wrdata channel.txt v(out) v(vlow) v(vhigh) v(d5)
 .endc
 .end

@@ -40,6 +40,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 * each code's bits set by alter, so the circuit is parsed once
+* only sel is kept, and each code's plots are dropped once written, because 64 growing op and ac
+* plots tripled the deck's time
+save v(sel)
 let high = @vn0[dc]
 let index = 0
 while index < 64
@@ -58,6 +61,7 @@ while index < 64
   wrdata switch_op_$&index v(sel)
   ac dec 1 1 100k
   wrdata switch_ac_$&index v(sel)
+  destroy all
   let index = index + 1
 end
 .endc
