@@ -90,13 +90,15 @@ build/crossings/%.txt: views layout
 
 # records that no row judges, for the datasheet: VHIGH current with VDDA at 0
 RECORD_CORNERS := tt ss_cold ff_hot
+comma := ,
+space := $(empty) $(empty)
 
 records: views layout
 	@mkdir -p build
 	@rm -f build/records.txt
+	@signoff sim signoff/nikgam.toml vhigh_unpowered --corner $(subst $(space),$(comma),$(RECORD_CORNERS)) -j 3 \
+	  > build/records.log 2>&1 || { cat build/records.log; exit 1; }
 	@for corner in $(RECORD_CORNERS); do \
-	  signoff sim signoff/nikgam.toml vhigh_unpowered --corner $$corner > build/records.log 2>&1 \
-	    || { cat build/records.log; exit 1; }; \
 	  grep -E "^vhigh_unpowered $$corner: " build/records.log >> build/records.txt \
 	    || { cat build/records.log; echo "vhigh_unpowered $$corner: no figure"; exit 1; }; \
 	done; cat build/records.txt
@@ -122,10 +124,15 @@ model-mismatch: views layout
 	  --taps build/model/taps/spec/taps --offset build/model/offset/spec/offset --samples 30 \
 	  > build/model/mismatch.txt; status=$$?; cat build/model/mismatch.txt; exit $$status
 
+# the configurations run side by side, since the drawn blocks' checks leave most cores idle, and each
+# log is printed whole once its run ends
 check: views layout test
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	@for config in $(CONFIGS); do \
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; cat $$log; \
+	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
