@@ -97,7 +97,7 @@ Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 
 high resistors and capacitors) and ff_hot (3.6 V, 85 C, low resistors and capacitors), or over
 30 fixed-seed mismatch samples at tt where the row says so. All come from one clean-clone run of
 ``signoff run`` on signoff/nikgam.toml, signoff/string.toml and signoff/switch.toml and
-``make records``, the steps of the project's CI, at commit 619e2e9 on 2026-12-24, whose verdict
+``make records``, the steps of the project's CI, at commit 2137cfd on 2026-12-25, whose verdict
 was SIGNOFF PASS for all three configurations. "Extracted" means that the string and the switch
 array were simulated from their drawn layouts with their wiring capacitance, and the other
 blocks from their schematics.
@@ -115,20 +115,20 @@ blocks from their schematics.
    * - levels_tt
      - largest abs(OUT - law), 64 codes
      - 15 mV max
-     - 1.894 mV
+     - 1.739 mV
      - tt
      - transistors, extracted string and switch array
    * - levels
      - the same at every corner
      - 15 mV max
-     - 1.914 mV
-     - ff_hot
+     - 1.757 mV
+     - ss_cold
      - transistors, extracted string and switch array
    * - levels_mismatch
      - the same in 30 mismatch samples
      - 15 mV max
-     - 4.538 mV
-     - tt, sample 18
+     - 5.609 mV
+     - tt, sample 7
      - transistors, extracted string and switch array
    * - monotonic
      - smallest step between adjacent codes
@@ -145,14 +145,14 @@ blocks from their schematics.
    * - tap_table
      - largest abs(tap - law), string alone
      - 4 mV max
-     - 1.785 mV
+     - 1.786 mV
      - ss_cold
      - extracted string
    * - tap_to_sel
      - largest tap-to-sel resistance over 0.3 to 2.7 V, every code, switch array alone
      - 25 kohm max
      - 8.74 kohm
-     - ss_cold, 1.7 V
+     - ss_cold
      - extracted switch array
    * - own_tap
      - codes whose sel sits over 1 mV from their own tap, switch array alone
@@ -163,44 +163,68 @@ blocks from their schematics.
    * - offset
      - buffer OUT - IN, mean +/- 3 sigma of 30
      - +/-7 mV
-     - 3.901 mV
+     - 5.702 mV
      - tt, 0.5 V
+     - schematic buffer and bias
+   * - systematic_offset
+     - buffer abs(OUT - IN) without mismatch, 0.3 to 2.7 V
+     - 1 mV max
+     - 0.125 mV
+     - ff_hot
      - schematic buffer and bias
    * - phase_margin
      - five inputs, 5 and 30 pF, 76 kohm source
      - 55 deg min
-     - 69.4 deg
-     - ff_hot, 30 pF, 1.5 V
+     - 64.5 deg
+     - ff_hot, 30 pF, 0.9 V
      - schematic buffer and bias
    * - phase_margin_handover
      - input swept in 25 mV steps, 76 kohm source
      - 55 deg min
-     - 68.6 deg
+     - 64.1 deg
+     - ff_hot, 30 pF
+     - schematic buffer and bias
+   * - phase_margin_sweep
+     - the same sweep
+     - 60 deg min
+     - 64.1 deg
      - ff_hot, 30 pF
      - schematic buffer and bias
    * - headroom
      - smallest Vds - Vdsat of saturated devices
      - 100 mV min
-     - 119.4 mV
-     - ss_cold
+     - 105.2 mV
+     - ss_cold, 0.3 V
      - schematic buffer and bias
    * - settle_rise
      - code 0 to 63 into 30 pF, 2 mV band
      - 5 us max
-     - 3.03 us
+     - 3.74 us
      - ss_cold
      - transistors, extracted string and switch array
    * - settle_fall
      - code 63 to 0 into 30 pF, 2 mV band
      - 5 us max
-     - 3.17 us
+     - 4.08 us
      - ss_cold
+     - transistors, extracted string and switch array
+   * - rise_reversal
+     - move against the rise once under way
+     - 5 mV max
+     - 0 mV
+     - every corner
+     - transistors, extracted string and switch array
+   * - fall_reversal
+     - move against the fall once under way
+     - 5 mV max
+     - 0 mV
+     - every corner
      - transistors, extracted string and switch array
    * - test_pin
      - abs(TEST - unloaded tap) 100 us after the strobe
      - 1 mV max
-     - 0.0070 mV
-     - ff_hot
+     - 0.0088 mV
+     - ss_cold
      - transistors, extracted string and switch array
    * - scan
      - abs(TEST - unloaded tap) at the reads of a clocked scan
@@ -211,25 +235,31 @@ blocks from their schematics.
    * - scan_out
      - abs(OUT - law) at the same reads
      - 15 mV max
-     - 1.363 mV
-     - ff_hot
+     - 1.200 mV
+     - ss_cold
      - sequencer RTL with transistors, extracted string and switch array
    * - supply_current
      - VDDA current, string excluded
      - 220 uA max
-     - 155.6 uA
+     - 83.0 uA
      - tt
+     - transistors, extracted string and switch array
+   * - supply_classab
+     - largest VDDA current of codes 0, 32 and 63
+     - 85 uA max
+     - 83.0 uA
+     - tt, code 63
      - transistors, extracted string and switch array
    * - startup
      - VDDA up to bias within 5 %
      - 10 us max
-     - 0.170 us
-     - tt
+     - 0.169 us
+     - ss_cold
      - schematic bias and buffer
    * - startup_current
      - bias current after start-up
      - 0.5 uA min
-     - 9.61 uA
+     - 5.15 uA
      - ss_cold
      - schematic bias and buffer
    * - vddl_off
@@ -241,20 +271,20 @@ blocks from their schematics.
    * - vddl_off_out
      - abs(OUT - VLOW) with VDDL at 0
      - 5 mV max
-     - 0.128 mV
+     - 0.124 mV
      - ff_hot
      - transistors, extracted string and switch array
    * - model_agreement
      - abs(model - transistors) at code 32
      - 3 mV max
-     - 0.0087 mV
+     - 0.0164 mV
      - ss_cold
      - model against transistors, extracted string and switch array
    * - noise (stretch)
      - OUT noise at code 46, 1 Hz to 1 MHz
      - 150 uV max
-     - 52.8 uV
-     - ss_cold
+     - 58.3 uV
+     - tt
      - .noise, on switches as 4kT Ron
    * - logic_bench
      - sequencer mismatches against its reference
@@ -287,12 +317,57 @@ blocks from their schematics.
      - slow and fast
      - routed sequencer, OpenROAD
 
-The rows vddl_off_out, scan_out, phase_margin_handover, headroom and vddl_off are the project's
+The rows vddl_off_out, scan_out, phase_margin_handover, phase_margin_sweep, headroom,
+systematic_offset, supply_classab, rise_reversal, fall_reversal and vddl_off are the project's
 own. The stability rows drive the buffer through 76 kohm, the largest resistance that sel sees
 in the channel (tap plus tap and column gates at ss_cold, rounded up). The settle bench also
 prints the largest excursion beyond the final level, under 0.001 mV on both edges at every
-corner. The model's own studies of every level, every code-to-code
-transition and 100,000 mismatch draws are outside CI and are given in model_results.rst.
+corner. The model's own studies of every level, every code-to-code transition and 100,000
+mismatch draws are outside CI and are given in model_results.rst.
+
+Output stage
+------------
+
+The output stage is class AB. Its pair of output devices carries a quiescent current set by
+translinear loops from the bias, which follows the beta multiplier over the corners and moves
+little over the input range, because the current that the nmos input pair draws from the folding
+stage above the tail handover is returned to it. The phase margin sets that current. The figures
+come from the headroom, supply and settle benches and the model bench's fit to the buffer's own
+step and loop gain, in the run named above (schematic buffer and bias, and transistors with the
+extracted string and switch array for the channel benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - output pair quiescent current, 0.3 / 1.2 / 2.7 V in
+     - 15.2 / 16.1 / 16.6 uA
+     - 12.8 / 14.0 / 15.1 uA
+     - 23.1 / 24.0 / 23.7 uA
+   * - VDDA current, string excluded, codes 0 / 32 / 63
+     - 68.6 / 69.1 / 83.0 uA
+     -
+     -
+   * - crossover and phase margin, 1.5 V into 30 pF
+     - 1.22 MHz, 81.0 deg
+     - 0.99 MHz, 87.7 deg
+     - 1.85 MHz, 73.3 deg
+   * - slew rate, rise / fall
+     - 1.37 / 1.28 V/us
+     - 0.81 / 0.75 V/us
+     - 2.36 / 2.35 V/us
+   * - DC loop gain, lowest of five inputs
+     - 115.1 dB
+     - 114.7 dB
+     - 101.9 dB
+
+The VDDA current is highest at code 63, where the tail has passed to the nmos pair and its copy
+feeds the folding stage. The phase margin at 1.5 V through the model's 1 kohm source is higher
+than the rows' worst, which the rows take through 76 kohm at 0.9 V.
 
 Power-up order
 --------------
@@ -331,14 +406,14 @@ array off until VDDL passes about 1 V (row vddl_off).
 Full-scale steps
 ----------------
 
-On a full-scale fall the buffer first moves OUT briefly upward, by 9.7 mV at ss_cold, 16.9 mV at
-tt and 27.1 mV at ff_hot, within about 25 ns of the code edge, while the pmos input pair turns
-on and draws its channel charge from the folding stage. OUT then slews down at the sink current,
-about 0.97 V/us at ss_cold, with no reversal during the ramp at ss_cold and tt (3.7 mV at ff_hot)
-and no excursion beyond the final level. The rising step slews at about 0.8 V/us below the tail
-handover (near 1.2 V) and 1.0 V/us above it at ss_cold, and falls back by up to 19 mV just before
-it settles, as the folding node recovers. The settle bench prints these moves as rise_kick_mv,
-fall_kick_mv, rise_reversal_mv and fall_reversal_mv. The figures come from the run named above
+On a full-scale fall the buffer first moves OUT briefly upward, by 4.6 mV at ss_cold, 5.3 mV at
+tt and 8.7 mV at ff_hot, within about 25 ns of the code edge, while the pmos input pair turns
+on and draws its channel charge from the folding stage. OUT then slews down at the tail current
+over the miller capacitors, about 0.75 V/us at ss_cold, with no reversal during the ramp and no
+excursion beyond the final level. The rising step slews at about 0.81 V/us at ss_cold and does
+not move back once under way. The settle bench prints these moves as rise_kick_mv,
+fall_kick_mv, rise_reversal_mv and fall_reversal_mv, and the rows rise_reversal and
+fall_reversal hold the last two at 5 mV. The figures come from the run named above
 (transistors, extracted string and switch array).
 
 .. list-table::
@@ -350,29 +425,29 @@ fall_kick_mv, rise_reversal_mv and fall_reversal_mv. The figures come from the r
      - ss_cold
      - ff_hot
    * - code 0 to 63, settling to 2 mV
-     - 1.89 us
-     - 3.03 us
-     - 1.19 us
+     - 2.38 us
+     - 3.74 us
+     - 1.50 us
    * - code 63 to 0, settling to 2 mV
-     - 1.95 us
-     - 3.17 us
-     - 1.16 us
+     - 2.54 us
+     - 4.08 us
+     - 1.58 us
    * - code 0 to 63, wrong-way move at the start
-     - 0.08 mV
-     - 0.06 mV
-     - 3.64 mV
+     - 0.12 mV
+     - 0.10 mV
+     - 0.15 mV
    * - code 63 to 0, wrong-way move at the start
-     - 16.9 mV
-     - 9.7 mV
-     - 27.1 mV
+     - 5.3 mV
+     - 4.6 mV
+     - 8.7 mV
    * - code 0 to 63, largest reversal
-     - 18.9 mV
-     - 18.0 mV
-     - 10.6 mV
+     - 0 mV
+     - 0 mV
+     - 0 mV
    * - code 63 to 0, largest reversal
      - 0 mV
      - 0 mV
-     - 3.7 mV
+     - 0 mV
 
 Code-change glitch
 ------------------
@@ -380,8 +455,8 @@ Code-change glitch
 A code change that crosses a row, or changes d3 and so the column inversion, can select a
 distant tap for a few nanoseconds while the decoders settle. OUT then moves briefly against the
 direction of the step before it settles. The levels bench prints the largest such move over its
-63 single-code steps upward (glitch_mv, at the code stepped to): 20.4 mV at code 32 at tt,
-11.1 mV at code 40 at ss_cold and 16.9 mV at code 40 at ff_hot in the run named above
+63 single-code steps upward (glitch_mv, at the code stepped to): 23.3 mV at code 32 at tt,
+7.5 mV at code 40 at ss_cold and 11.7 mV at code 40 at ff_hot in the run named above
 (transistors, extracted string and switch array).
 
 The step from 31 to 32 changes every bit, and the step from 39 to 40 changes d3:d0 together, so
@@ -478,7 +553,7 @@ law at the VLOW and VHIGH pins measured in step 3.
        (row levels; row scan_out on the first three codes of the scan)
    * - VDDA current at code 32, settled
      - 220 uA max
-     - row supply_current; 154 uA at tt in the sign-off run
+     - row supply_current; 69.1 uA at tt in the sign-off run
    * - VHIGH current with VDDL at 0, less the VHIGH current with VDDL up
      - 0.5 uA max
      - a level shifter resting with both outputs high joins VLOW to VHIGH through the switch
@@ -599,69 +674,69 @@ runs with the extracted string and switch array and the schematic buffer and bia
      - 2.03 / 3.71
    * - C_sw,32 + C_in
      - pF
-     - 1.82
+     - 1.83
      - 1.89
-     - 1.70
+     - 1.72
    * - tau_32 / largest tau
      - ns
-     - 79.7 / 138.8
-     - 91.9 / 151.1
-     - 66.4 / 122.4
+     - 80.1 / 137.9
+     - 91.9 / 151.0
+     - 66.9 / 122.5
    * - E(V) over 0.3 to 2.7 V
      - mV
-     - 0.038 to 0.103
-     - 0.031 to 0.094
-     - 0.058 to 0.128
+     - -0.051 to -0.017
+     - -0.035 to -0.015
+     - -0.125 to -0.045
    * - smallest dc loop gain
      - dB
-     - 115.3
+     - 115.1
      - 114.7
-     - 108.1
+     - 101.9
    * - f_c at 1.5 V (30 pF)
      - MHz
-     - 1.592
-     - 1.189
-     - 2.686
+     - 1.221
+     - 0.992
+     - 1.850
    * - PM at 1.5 V / smallest of five
      - deg
-     - 85.5 / 85.5
-     - 86.8 / 85.3
-     - 80.3 / 80.3
+     - 81.0 / 81.0
+     - 87.7 / 87.5
+     - 73.3 / 73.3
    * - GBW
      - MHz
-     - 1.597
-     - 1.191
-     - 2.724
+     - 1.237
+     - 0.992
+     - 1.931
    * - p_2
      - MHz
-     - 20.1
-     - 21.5
-     - 15.8
+     - 7.7
+     - 24.6
+     - 6.2
    * - SR+ / SR-, median slope from 20 to 80 % of the step
      - V/us
-     - 1.72 / 1.74
-     - 0.98 / 0.97
-     - 2.77 / 3.36
+     - 1.37 / 1.28
+     - 0.81 / 0.75
+     - 2.36 / 2.35
    * - output noise at code 46
      - uV rms
-     - 50.8
-     - 50.8
-     - 47.5
+     - 55.9
+     - 50.9
+     - 55.5
    * - worst level error, model
      - mV
-     - 1.889
-     - 1.880
-     - 1.913
+     - 1.735
+     - 1.750
+     - 1.661
    * - code 32, model / transistors
      - V
-     - 0.84065 / 0.84066
-     - 0.84059 / 0.84060
-     - 0.84075 / 0.84075
+     - 0.84051 / 0.84051
+     - 0.84046 / 0.84048
+     - 0.84051 / 0.84052
    * - abs(model - transistors), code 32
      - mV
-     - 0.0067
+     - 0.0092
+     - 0.0164
      - 0.0087
-     - 0.0037
 
 The tap's noise at code 46 reads 4kT R_th to within 0.001 % at every corner, so the string adds
 only thermal noise. The loop-gain figures are for 30 pF on OUT.
@@ -672,7 +747,9 @@ Figures
 The figures are drawn by ``make plots`` (scripts/plot_datasheet.py and scripts/plot_string.py)
 from the run folders of the last ``signoff run signoff/nikgam.toml`` and from the built layout.
 The script refuses a run whose inputs differ from the checkout, and each figure names the run
-and commit below its axes. The figures here come from the run of commit 619e2e9 named above.
+and commit below its axes. The figures here come from the run of commit 2137cfd named above, and
+their captions say that the checkout had local changes, which were edits to the documents, the
+Makefile and the first lines of the fault patches.
 
 .. figure:: levels.png
 
@@ -697,12 +774,12 @@ and commit below its axes. The figures here come from the run of commit 619e2e9 
 .. figure:: string_layout.png
 
    The drawn string, 103.5 x 270.8 um, in eight bands inside its ring of dummy units and its
-   substrate tap ring, built by ``make layout`` at commit 619e2e9.
+   substrate tap ring, built by ``make layout`` at commit 2137cfd.
 
 .. figure:: switch_layout.png
 
    The string and the switch array side by side, the array's west edge facing the string's
    east edge with the tap ports at the same heights (drawn 12 um apart here), with the
-   bounding-box area of each block, built by ``make layout`` at commit 619e2e9. Each row of
+   bounding-box area of each block, built by ``make layout`` at commit 2137cfd. Each row of
    eight tap gates sits at the height of its band; the column gates, the two decoders and the
    XORs lie under the array.

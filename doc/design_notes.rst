@@ -36,6 +36,9 @@ Scratch runs disagreed with the sign-off runs
 Buffer
 ------
 
+The notes of this section concern the class-A buffer of commit cd8fc2f and before. The
+class-AB buffer that replaced it has its own section below.
+
 Output device too wide
    The first output pfet (150/0.5 um) needed too little Vsg, so at ff and 85 C it held out1 at
    2.76 V, pushed the top cascode into triode and left 62 dB of loop gain and 3.3 mV of offset at
@@ -188,6 +191,96 @@ Smallest saturation margins
 Input level lost inside .control
    A .param cannot be read with $& inside .control, so the first loop-gain tables carried no
    input level. The decks read it from @vinput[dc].
+
+Class-AB buffer
+---------------
+
+The class-A output stage, a pfet with an 85 uA sink, was replaced by a class-AB stage with a
+floating control in the summing branch. The figures come from ``signoff sim signoff/nikgam.toml
+BENCH --corner C`` on scratch copies of the buffer while it was sized (buffer and bias as
+schematics, the string and switch array extracted in the channel benches), and from the signoff
+run of commit 9cea780 where named.
+
+Quiescent current over the handover
+   With no copy of the nmos tail, the summing branch carries the folding current less half the
+   nmos tail above the handover, and the translinear loops turn that into a swing of the output
+   pair's current. With half the copy (xmca1 and xmca2 at half width) the output pair still went
+   from 20 to 27 uA between 0.3 and 2.7 V in at tt (35 %). With the whole copy it moves by 6 %,
+   so the whole copy is kept. The headroom bench prints the current at 0.3, 1.2 and 2.7 V.
+
+Supply over the 85 uA bar
+   The fall slews through the pmos pair alone, and its rate is the smaller of the tail and the
+   folding current, so the folding sources cannot drop below the tail. The copy of the nmos tail
+   then adds up to one tail current at code 63, and the first cut drew 89 uA from VDDA at 2.7 V
+   in at tt (buffer and bias alone, operating point). The output pair was brought from 20 to
+   15 uA at tt, which the phase margin allows (65.8 degrees at ff_hot), the class-AB stacks and
+   the tail copy's sense device were halved, and the tail went from 14.8 to 13.3 uA. The supply
+   bench reads 83.0 uA at code 63, 68.6 uA at code 0 and 69.1 uA at code 32 in the run of commit
+   9cea780.
+
+Offset from small folding sources
+   The first sizing put 300 um2 in each folding source and 304 um2 in each mirror device, and
+   the offset bench read sigma 4.07 mV at 0.5 V, mean + 3 sigma 13.0 mV against 7 mV (30 samples
+   at tt). The 5 V pmos pair has a gm of only about 70 uS at 6 uA per device (crossover 1.4 MHz
+   over 8.5 pF), so each source's current mismatch counts about three times more at the input
+   than the plan's estimate. The folding sources are now 167/7 um at 0.16 V of vdsat, the most
+   the folding nodes leave at ss_cold, the mirror 48/12 um and the tail copies 58.6/5 um. Sigma
+   is 1.75 mV at 0.5 V and the offset row reads 5.70 mV in the run of commit 9cea780.
+
+Mirror pole against the offset
+   A mirror of 130/15 um (1,950 um2 each) took sigma to 1.47 mV, but its 11 pF of gate put the
+   mirror pole near the crossover and the phase margin into 30 pF fell to 46 to 49 degrees at
+   every corner. The mirror is now 576 um2 each, long for a high overdrive.
+
+Cascode window over the floating source
+   At ff_hot the mirror gate nb sat 85 mV above gn, so xmfn carried 2.7 uA of the floating
+   source's 21 uA and xmfp the rest. ntop then sat 67 mV above gp and xmc1 lost that much of its
+   headroom, which left 95 mV at best across ss_cold and ff_hot. xmfp is two and a half times
+   xmap, so it carries that current at xmap's Vsg, and the headroom row reads 105.2 mV at
+   ss_cold (xmm1 and xmm2) and 112.3 mV at ff_hot (xmd2).
+
+Output running ahead of its rise
+   At the rising full-scale edge OUT jumped 0.35 V within 40 ns at ss_cold and then fell back
+   by 65 mV before slewing (rise reversal 64.7 mV, 23.4 mV at tt). As sel rose, the channel
+   charge of xmp1 lifted ntp by 0.6 V, the burst through xmp2 took nc1 to 2 V and cut off xmd1,
+   and nb charged until xmm2 pulled gn and gp down by 0.4 V. The nulling resistors hide the
+   miller capacitors for the first tens of nanoseconds, so the gates swung freely and xmop drove
+   the line. 1 pF from each gate to its rail and 2 pF on ntp cured it but cost 5 degrees at
+   ff_hot. About 0.5 pF from each gate straight to out (xcdp, xcdn) holds the gates at the
+   start of the edge, and the run of commit 9cea780 reads 0.30 mV of rise reversal at most. At
+   the crossing of ss and 85 C, 0.5 pF still left 5.47 mV, and 0.65 pF takes it to 1.52 mV for
+   0.1 us more of settling at ss_cold and half a degree of margin (see Crossings).
+
+Nulling resistor against the reversal
+   A nulling resistor of 23 kohm in place of 18 kohm raised the phase margin at ff_hot from 60.6
+   to 65.5 degrees but brought the rise reversal back to 20 to 32 mV with the rail capacitors,
+   and 30 kohm took the margin into 5 pF down to 41 degrees. With the direct capacitors the
+   resistors are 25 kohm and each miller capacitor 4.2 pF, 9.8 pF in all with the direct ones.
+
+Fall stalled at its foot
+   With xmd1 and xmd2 at 80/1 um for the cascode window, the fall stalled near 0.34 V at ss_cold
+   and climbed back 8.6 mV. While the fall slews, the pmos pair sends the whole tail into nc2 and
+   xmd2 carries the folding current less the tail, so it runs near cut-off, and its source has to
+   come back down when the slew ends. A tail of 13.3 uA in place of 14.8 uA took the climb-back
+   to 3.5 mV at most over the corners, and removing the 2 pF on ntp, which the direct gate
+   capacitors had made unneeded, took it to none at any corner.
+
+Re-judged repairs of the class-A buffer
+   XCo (2 pF on the gate of the class-A pfet) went with that gate. The handover reference vbh
+   keeps its own branch, because the tail switch still takes its gate from it, and XCh stays:
+   without it the margin at ff_hot over the sweep through 76 kohm is 62.5 degrees against 64.6.
+   The rise reversal of the class-A buffer (10.6 to 18.9 mV near the top of the full-scale rise
+   in the run of commit cd8fc2f) had the cause that the note on the dip at the end of the rise
+   gives: above the handover the nmos pair drew more than the folding source, so xmc2 cut off
+   and out1 moved when it turned back on. The copy of the nmos tail returns that current to the
+   folding nodes.
+
+Gate area
+   Summed from the netlists, the buffer carries 7,656 um2 of gate and the bias 293 um2, 7,949 um2
+   together against 24,906 um2 before (24,613 in the class-A buffer). The input pairs keep their
+   512 and 400 um2 per device. The devices of 500 um2 or more are the pairs, the folding sources
+   (1,169 um2 each) and the mirror (576 um2 each), each with its reason beside it. The MIM
+   capacitors take 5,364 um2 and can sit over the devices once drawn.
 
 Interface
 ---------
@@ -412,6 +505,50 @@ Crossings
 ---------
 
 Each block's shortest bench ran once at four crossings of the corner settings, outside CI, by
+``make -j4 crossings`` on commit db87431, which calls ``signoff sim signoff/nikgam.toml BENCH
+--corner C --at X --samples 0`` for each bench and crossing and collects the lines in
+build/crossings.txt. The string and the switch array are the extracted layouts and the other
+blocks their schematics. The ss_cold crossings keep VDDL at 1.62 V, so ss_cold at VDDA 3.6 V is
+the level shifters' hardest case. The offset is nominal (no mismatch), at 0.5, 1.5 and 2.5 V,
+and the stability bench drives the buffer through 76 kohm.
+
+One case missed a row there: at ss_cold and 85 C the rise reversed by 5.47 mV against the 5 mV of
+rise_reversal. It was mended by raising xcdp and xcdn from 0.5 to 0.65 pF (commit 2137cfd), and
+settle and stability were run again at the four crossings on that commit with ``make -j2
+build/crossings/settle.txt build/crossings/stability.txt``. Those two rows of the table come
+from that run, the others from commit db87431, whose buffer differs only in those two
+capacitors. No case fails now.
+
+=========================== ============== ============== ============== ==============
+Bench and figure            ss_cold,       ff_hot,        ss_cold,       ff_hot,
+                            VDDA 3.6 V     VDDA 3.0 V     85 C           -20 C
+=========================== ============== ============== ============== ==============
+taps, err_max_mv            1.786          1.785          1.786          1.785
+startup, time_us            0.138          0.237          0.017          0.001
+startup, ibias_ua           5.26           12.61          7.93           8.16
+vddl_off, excess_ua         -2.1e-5        2.1e-5         2.3e-5         -2.6e-5
+vddl_off, out_t0_mv         0.031          0.129          0.062          0.046
+stability, worst pm_deg     77.9           63.1           76.2           61.0
+stability, lowest gain_db   115.2          102.6          112.1          117.2
+headroom, margin_mv         114.6          121.9          149.0          120.6
+headroom, iq low/mid/high   14.1/15.3/16.5 21.3/22.0/21.5 17.3/18.4/19.1 13.4/14.0/14.3
+offset, largest abs mV      0.031          0.128          0.062          0.047
+settle, rise_us / fall_us   3.60 / 3.98    1.53 / 1.59    2.95 / 3.07    1.83 / 2.01
+settle, reversal rise/fall  0.12 / 0       0 / 0          1.52 / 0       0 / 0
+testmode, err_mv            0.0105         0.0009         0.0022         0.0086
+levels, err_max_mv          1.754          1.653          1.726          1.741
+levels, step_min_mv         1.498          1.499          1.498          1.499
+levels, glitch_mv (code)    27.6 (32)      12.3 (40)      27.2 (32)      9.7 (40)
+=========================== ============== ============== ============== ==============
+
+The lowest margin, 61.0 degrees at ff and -20 C into 30 pF at 0.9 V, stays above the 55 degrees
+of the specification and the 60 of phase_margin_sweep. The output pair's current (uA at 0.3, 1.2
+and 2.7 V in) is highest at ff with VDDA 3.0 V and lowest at ff and -20 C.
+
+Crossings of the class-A buffer
+-------------------------------
+
+Each block's shortest bench ran once at four crossings of the corner settings, outside CI, by
 ``make -j4 crossings`` on commit 2b00cd1, which calls ``signoff sim signoff/nikgam.toml BENCH
 --corner C --at X --samples 0`` for each bench and crossing and collects the lines in
 build/crossings.txt. The string is the extracted layout and every other block its schematic.
@@ -449,6 +586,64 @@ The level shifters' own delay at ss_cold and VDDA 3.6 V was read from a copy of 
 that signoff wrote, with d0, a0, a0b, s0, s0b and en saved at a 0.5 ns step and run in plain
 ngspice: the output on the pulled-down side switched 0.75 ns after d0 crossed VDDL/2, the other
 output 1.9 ns after, on both edges, and en stayed at VDDA.
+
+Bench CPU
+---------
+
+CPU of one run of each bench at tt (user time of ngspice, or of the script for logic), rerun in
+plain ngspice from the decks that the signoff run of commit db87431 wrote, eight at a time on
+8 cores while a make target used two more. The model bench's own cpu_s comes from that signoff
+run, where every core was busy. flow was not rerun here. Runs per CI is the count in the three
+configurations and ``make records``, planted faults included.
+
+====================== ========= ============= ==========================================
+Bench                  CPU (s)   Runs per CI   Note
+====================== ========= ============= ==========================================
+levels                 74.9      33            30 of them mismatch samples
+scan                   184.1     3             d_cosim with a 1 MHz clock over 385 us
+model                  124.3     3             108 to 197 s over the corners
+switch_ron             72.5      9             3 of the row, 6 of two planted faults
+pm_sweep               73.3      6
+vddl_off               56.2      9             3 of the row, 6 of two planted faults
+testmode               49.0      3
+settle                 36.6      3
+noise                  30.9      3
+supply                 21.7      1
+vhigh_unpowered        18.7      3             ff_hot, make records
+taps                   9.8       6             3 in nikgam, 3 in string
+startup                2.3       3
+offset                 1.8       90
+stability              1.2       30
+headroom               1.0       6             3 of the row, 3 of a planted fault
+logic                  0.9       2             1 of the row, 1 of a planted fault
+====================== ========= ============= ==========================================
+
+Every planted fault reruns a bench of 75 s of CPU or less. The step limits on the long
+transients (20 ns for settle, 200 ns for supply and the model's channel, 500 ns for testmode and
+scan) took testmode from 170 to 46 s, settle from 63 to 32 s, supply from 41 to 22 s and scan from
+250 to 205 s in a side-by-side run of the same decks, with settle, scan and supply reading the same
+figures and testmode moving by under 1 uV. levels was left at its 100 ns step, because a 1 us
+limit saved only 15 % and moved the smallest step by 30 uV and the wrong-way move after a code
+change from 24.1 to 15.1 mV.
+
+CI time
+   The clean-clone CI run of commit cd8fc2f took 2,641 s on 8 cores, the channel's rows 1,182 s
+   and its planted faults 1,148 s, because open_tap1_nmos reran the scan bench and two more
+   faults reran levels at three corners. The faults of the switch generator now fail the switch
+   array's own rows on switch_ron, the unequal pair fails systematic_offset on the headroom
+   bench, the configurations run side by side and the records' three corners in one call. The
+   run of ``make records`` and ``make check`` on commit 2137cfd took 964 s on 8 cores: 25 s of
+   records, the channel's rows 846 s and its faults 75 s, the switch array's rows 178 s and its
+   faults 308 s beside them, and the string's 10 and 14 s. The channel's faults take 9 % of its
+   rows' time. The switch array's faults take longer than its rows, because each rebuilds and
+   extracts the array and reruns switch_ron at three corners, and over the three configurations
+   the faults take 38 % of the rows' time, but they end inside the channel's rows.
+
+   The clean-clone run of .ci/run on commit fc71eee with an empty HOME took 769 s on 8 cores
+   and ended SIGNOFF PASS for all three configurations with every planted fault caught: the
+   channel's rows 654 s and its faults 65 s (10 %), the switch array's rows 112 s and its faults
+   216 s, the string's 8 and 12 s. Its model bench read 85, 139 and 99 s of cpu_s at tt, ss_cold
+   and ff_hot, so at ss_cold it is still over its 120 s budget.
 
 Channel benches
 ---------------
@@ -549,27 +744,27 @@ Model fault
 
 Unequal pmos input pair
    The planted fault unequal_pmos_pair types XMp2, the inn device of the buffer's pmos input
-   pair, at w=46 instead of w=64. Without mismatch the offset bench then reads -42.7 mV at
-   0.5 V and -0.73 mV at 1.5 V at tt, so the error sits where the pmos pair carries the tail.
-   The model takes E(V) from the buffer's own dc sweep and follows the fault into every level,
-   while the levels row catches it at each corner. The figures below come from
-   ``signoff sim signoff/nikgam.toml BENCH --corner C --samples 0`` on this tree and on a
-   patched copy, with the extracted string and the other blocks as schematics.
+   pair, at w=46 instead of w=64. Without mismatch the offset bench then reads -40.0 mV at
+   0.5 V and -0.61 mV at 1.5 V at tt, so the error sits where the pmos pair carries the tail.
+   The model takes E(V) from the buffer's own dc sweep and follows the fault into every level.
+   The figures below come from ``signoff sim signoff/nikgam.toml BENCH --corner tt --samples 0``
+   on commit db87431 and on a patched copy of it, with the extracted string and switch array and
+   the other blocks as schematics, and from the signoff run of that commit for systematic_offset.
 
-   ============================ ========= ========= ==========
-   Figure                       Clean     Fault     Limit
-   ============================ ========= ========= ==========
-   levels err_max_mv, tt        1.881     43.49     15 max
-   levels err_max_mv, ss_cold   1.874     32.64     15 max
-   levels err_max_mv, ff_hot    1.907     61.75     15 max
-   model code32_model_v, tt     0.84065   0.79968
-   model code32_channel_v, tt   0.84065   0.79968
-   model code32_err_mv, tt      0.0018    0.0025    3 max
-   model level_err_max_mv, tt   1.889     43.49
-   ============================ ========= ========= ==========
+   ============================== ========= ========= ==========
+   Figure                         Clean     Fault     Limit
+   ============================== ========= ========= ==========
+   systematic_offset, worst       0.125     55.3      1 max
+   levels err_max_mv, tt          1.739     40.83     15 max
+   model code32_model_v, tt       0.84051   0.80195
+   model code32_channel_v, tt     0.84051   0.80196
+   model code32_err_mv, tt        0.0092    0.0094    3 max
+   model level_err_max_mv, tt     1.735     40.83
+   ============================== ========= ========= ==========
 
-   The model's code-32 level moves by -41.0 mV and meets the transistor channel within 3 uV in
-   both cases, so model_agreement holds under the fault and levels is the row that fails.
+   The model's code-32 level moves by -38.6 mV and meets the transistor channel within 10 uV in
+   both cases, so model_agreement holds under the fault. The fault is aimed at systematic_offset,
+   whose headroom bench takes a few seconds, and levels catches it too.
 
 Model
 -----
@@ -577,10 +772,14 @@ Model
 Model bench over its CPU budget
    The bench was budgeted at 120 s of CPU, and the CI run of commit 056d307 read 185 to 203 s
    at the three corners (cpu_s) while other simulations shared the machine, and that of
-   commit db2ee8e 156 to 168 s (149 to 158 s on commit 2b00cd1). Most of it is the switch
-   array's 64 operating points with their ac runs and the 40 us channel transient. With the
-   extracted switch array the run of commit 619e2e9 read 194 to 226 s. The whole CI run still
-   ends inside 30 minutes, so the bench was left as it is.
+   commit db2ee8e 156 to 168 s (149 to 158 s on commit 2b00cd1). With the extracted switch
+   array the run of commit 619e2e9 read 194 to 226 s. Most of it was the switch deck's 64
+   operating points and ac runs: every op and ac plot stayed in memory with all 1,500 nodes,
+   and each code took longer than the last. The deck now saves sel alone and drops its plots
+   once written, which took it from 93 to 32 s of CPU at tt alone, with identical tables, and
+   the channel transient takes steps of 200 ns at most. The signoff run of commit db87431 read
+   124, 197 and 108 s at tt, ss_cold and ff_hot with every core busy. At ss_cold the bench is
+   still over its budget, and the same decks read about 90 s there on a lightly loaded machine.
 
 Slew fitted on the steady part of the step
    The model took its slew rates as the mean between 0.8 and 2.2 V, which folded the climb-back

@@ -439,3 +439,83 @@ capacitances, the planted faults of the switch generator, and every channel benc
      - Not fixed. Moving the XORs under the row decoder would save about 8,000 um2 by hand
        estimate.
      - area record in design_notes.rst
+
+Review of the class-AB buffer
+-----------------------------
+
+The findings of the review of the class-AB and power-down plan that belong to the output stage
+(Q1 to Q4) and of the review of the drawn fold (D1 to D4) were taken with the class-AB buffer.
+Power-down (Q5) and the switch array's compaction (D5) are the next step of the plan and are not
+built yet. The runs named below are the signoff run of commit 2137cfd and the make
+targets that design_notes.rst and model_results.rst name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - At ff_hot the nmos output gate sits 0.24 to 0.27 V below the mirror gate, so a cascode
+       biased for the mirror runs into triode under it.
+     - serious
+     - vbc and vbp come from small replicas of the output devices with a resistor drop, and the
+       floating source's pfet is sized so that ntop sits at gp. The headroom bench covers every
+       class-AB device, the stacks and the replicas at 0.3 to 2.7 V.
+     - row headroom (105.2 mV at ss_cold, 112.3 mV at ff_hot)
+   * - Q2
+     - The control's current follows the tail handover, and the translinear loops swing the
+       output pair's current 2:1 to 3:1.
+     - serious
+     - A sixteenth of the nmos tail, mirrored eight times into each folding node. The output
+       pair moves by 4 to 18 % over 0.3 to 2.7 V; with half the copy it moved 35 % at tt.
+     - headroom bench figures iq_low_ua, iq_mid_ua, iq_high_ua and iq_spread_pct at every
+       corner; rows phase_margin, phase_margin_handover and phase_margin_sweep
+   * - Q3
+     - With Cc cut for more slew the crossover at ff_hot moves out and the margin falls to about
+       41 degrees.
+     - serious
+     - The miller capacitors stay at 4.2 pF each with 25 kohm nulling resistors, and 0.65 pF
+       from each gate to out; the output pair runs at 15 uA at tt and 24 uA at ff_hot.
+     - rows phase_margin, phase_margin_handover, phase_margin_sweep (60 degrees),
+       settle_rise, settle_fall
+   * - Q4
+     - The channel draws 70.6 uA besides the 85 uA sink, so an 85 uA bar cannot hold with a
+       20 uA output pair.
+     - serious
+     - The beta multiplier and its outputs at 2.5 uA, the references and class-AB stacks at a
+       quarter of a bias output, the output pair at 15 uA. The nmos tail copy of Q2 adds up to
+       13 uA at code 63, which the lower output current pays for.
+     - row supply_classab (85 uA at tt, codes 0, 32 and 63)
+   * - D1
+     - CI took 2,641 s, half of it in planted faults that reran the 400 s scan bench and the
+       levels bench at three corners.
+     - serious
+     - Faults on the switch array run in its own configuration on its 3 s bench, the unequal
+       pair fails the new systematic_offset row on the headroom bench, and the long transients
+       take a step limit. The CPU of one run of each bench is tabled in design_notes.rst.
+     - the clean-clone .ci/run of fc71eee took 769 s on 8 cores, the channel's faults 65 s
+       against its rows' 654 s; over the three configurations the faults take 38 % of the rows'
+       time (design_notes.rst, CI time)
+   * - D2
+     - The model bench took 194 to 226 s of CPU against its 120 s budget.
+     - minor
+     - The switch deck drops its op and ac plots after each code (93 to 32 s of CPU alone) and
+       the channel transient takes a step limit.
+     - the model bench's cpu_s: 85, 139 and 99 s at tt, ss_cold and ff_hot in the clean-clone
+       .ci/run of fc71eee, still over the budget at ss_cold
+   * - D3
+     - unequal_pmos_pair.patch applied only with fuzz.
+     - minor
+     - Every fault patch applies with fuzz 0 on this tree, and its first lines give the figure
+       it moved in the CI run.
+     - ``patch -p1 --dry-run --fuzz=0`` on each patch
+   * - D4
+     - The crossings and the model studies predate the drawn switch array.
+     - minor
+     - Both rerun on the class-AB buffer with the string and switch array extracted.
+     - make -j4 crossings, make model-levels and make model-mismatch, recorded in
+       design_notes.rst and model_results.rst

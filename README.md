@@ -25,69 +25,87 @@ supply VDDL through level shifters.
 ## Results
 
 Every figure below comes from `signoff run` on signoff/nikgam.toml, signoff/string.toml and
-signoff/switch.toml and from `make records`, run on commit 619e2e9 on 2026-12-24, the same steps
+signoff/switch.toml and from `make records`, run on commit 2137cfd on 2026-12-25, the same steps
 that `make check` and `.ci/run` take. The string and the switch array are simulated from their
 Magic layouts, extracted with capacitance only, in every channel bench and in the model's block
 runs. The buffer, bias and interface are simulated from their schematics. Each figure is the
 worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high resistors and capacitors)
 and ff_hot (3.6 V, 85 C, low resistors and capacitors), or over 30 fixed-seed mismatch samples at
-tt where the row says so. The verdict was SIGNOFF PASS for all three configurations. The channel
-configuration took 21 minutes on 8 cores.
+tt where the row says so. The verdict was SIGNOFF PASS for all three configurations. The run took
+964 s on 8 cores, with a make target on two more cores for part of it: 25 s of records, then the
+three configurations side by side, the channel's rows in 846 s and its planted faults in 75 s, and
+beside them the switch array's rows in 178 s and its faults in 308 s.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| levels_tt, largest abs(OUT - law) | 15 mV max | 1.894 mV | tt | extracted string and switch array, schematic blocks | met |
-| levels | 15 mV max | 1.914 mV | ff_hot | extracted string and switch array, schematic blocks | met |
-| levels_mismatch | 15 mV max | 4.538 mV | tt, sample 18 | extracted string and switch array, schematic blocks | met |
+| levels_tt, largest abs(OUT - law) | 15 mV max | 1.739 mV | tt | extracted string and switch array, schematic blocks | met |
+| levels | 15 mV max | 1.757 mV | ss_cold | extracted string and switch array, schematic blocks | met |
+| levels_mismatch | 15 mV max | 5.609 mV | tt, sample 7 | extracted string and switch array, schematic blocks | met |
 | monotonic, smallest step | 0 mV min | 1.498 mV | ss_cold | extracted string and switch array, schematic blocks | met |
 | monotonic_mismatch | 0 mV min | 1.477 mV | tt, sample 7 | extracted string and switch array, schematic blocks | met |
-| tap_table, string alone | 4 mV max | 1.785 mV | ss_cold | extracted string | met |
-| tap_to_sel, switch array alone, 0.3 to 2.7 V, every code | 25 kohm max | 8.74 kohm | ss_cold, 1.7 V | extracted switch array | met |
+| tap_table, string alone | 4 mV max | 1.786 mV | ss_cold | extracted string | met |
+| tap_to_sel, switch array alone, 0.3 to 2.7 V, every code | 25 kohm max | 8.74 kohm | ss_cold | extracted switch array | met |
 | own_tap, codes whose sel sits over 1 mV from their own tap | 0 max | 0 | every corner | extracted switch array | met |
-| offset, mean +/- 3 sigma of 30 | +/-7 mV | 3.901 mV | tt, 0.5 V | schematic buffer and bias | met |
-| phase_margin, 5 inputs, 5 and 30 pF, 76 kohm source | 55 deg min | 69.4 deg | ff_hot, 30 pF, 1.5 V | schematic buffer and bias | met |
-| phase_margin_handover, 25 mV input sweep, 76 kohm source | 55 deg min | 68.6 deg | ff_hot, 30 pF | schematic buffer and bias | met |
-| headroom, smallest Vds - Vdsat in the buffer | 100 mV min | 119.4 mV | ss_cold, 0.3 V | schematic buffer and bias | met |
-| settle_rise, code 0 to 63 | 5 us max | 3.03 us | ss_cold | extracted string and switch array, schematic blocks | met |
-| settle_fall, code 63 to 0 | 5 us max | 3.17 us | ss_cold | extracted string and switch array, schematic blocks | met |
-| test_pin, abs(TEST - unloaded tap) 100 us after the strobe | 1 mV max | 0.0070 mV | ff_hot | extracted string and switch array, schematic blocks | met |
+| offset, mean +/- 3 sigma of 30 | +/-7 mV | 5.702 mV | tt, 0.5 V | schematic buffer and bias | met |
+| systematic_offset, abs(OUT - IN) without mismatch, 0.3 to 2.7 V | 1 mV max | 0.125 mV | ff_hot | schematic buffer and bias | met |
+| phase_margin, 5 inputs, 5 and 30 pF, 76 kohm source | 55 deg min | 64.5 deg | ff_hot, 30 pF, 0.9 V | schematic buffer and bias | met |
+| phase_margin_handover, 25 mV input sweep, 76 kohm source | 55 deg min | 64.1 deg | ff_hot, 30 pF | schematic buffer and bias | met |
+| phase_margin_sweep, the same sweep | 60 deg min | 64.1 deg | ff_hot, 30 pF | schematic buffer and bias | met |
+| headroom, smallest Vds - Vdsat in the buffer and bias | 100 mV min | 105.2 mV | ss_cold, 0.3 V | schematic buffer and bias | met |
+| settle_rise, code 0 to 63 | 5 us max | 3.74 us | ss_cold | extracted string and switch array, schematic blocks | met |
+| settle_fall, code 63 to 0 | 5 us max | 4.08 us | ss_cold | extracted string and switch array, schematic blocks | met |
+| rise_reversal, code 0 to 63 | 5 mV max | 0 mV | every corner | extracted string and switch array, schematic blocks | met |
+| fall_reversal, code 63 to 0 | 5 mV max | 0 mV | every corner | extracted string and switch array, schematic blocks | met |
+| test_pin, abs(TEST - unloaded tap) 100 us after the strobe | 1 mV max | 0.0088 mV | ss_cold | extracted string and switch array, schematic blocks | met |
 | scan, abs(TEST - unloaded tap) at the reads, sequencer RTL through d_cosim, codes 0, 63, 1 | 1 mV max | 0.00028 mV | ff_hot | RTL in Icarus, extracted string and switch array, schematic blocks | met |
-| scan_out, abs(OUT - law) at the same reads | 15 mV max | 1.363 mV | ff_hot | RTL in Icarus, extracted string and switch array, schematic blocks | met |
-| supply_current, VDDA, string excluded | 220 uA max | 155.6 uA | tt | extracted string and switch array, schematic blocks | met |
-| startup time | 10 us max | 0.170 us | tt | schematic bias and buffer | met |
-| startup_current | 0.5 uA min | 9.61 uA | ss_cold | schematic bias and buffer | met |
+| scan_out, abs(OUT - law) at the same reads | 15 mV max | 1.200 mV | ss_cold | RTL in Icarus, extracted string and switch array, schematic blocks | met |
+| supply_current, VDDA, string excluded | 220 uA max | 83.0 uA | tt | extracted string and switch array, schematic blocks | met |
+| supply_classab, largest of codes 0, 32 and 63 | 85 uA max | 83.0 uA | tt, code 63 | extracted string and switch array, schematic blocks | met |
+| startup time | 10 us max | 0.169 us | ss_cold | schematic bias and buffer | met |
+| startup_current | 0.5 uA min | 5.15 uA | ss_cold | schematic bias and buffer | met |
 | vddl_off, mean excess VHIGH current of the first microsecond | 0.5 uA max | 1.0e-5 uA | ss_cold | extracted string and switch array, schematic blocks | met |
-| vddl_off_out, abs(OUT - t0) with VDDL at 0 | 5 mV max | 0.128 mV | ff_hot | extracted string and switch array, schematic blocks | met |
-| model_agreement, abs(model - transistors) at code 32 | 3 mV max | 0.0087 mV | ss_cold | model from block runs against the channel | met |
-| noise at code 46 (stretch), on switches as 4kT Ron | 150 uV max | 52.8 uV | ss_cold | .noise estimate, extracted string and switch array, schematic blocks | met |
+| vddl_off_out, abs(OUT - t0) with VDDL at 0 | 5 mV max | 0.124 mV | ff_hot | extracted string and switch array, schematic blocks | met |
+| model_agreement, abs(model - transistors) at code 32 | 3 mV max | 0.0164 mV | ss_cold | model from block runs against the channel | met |
+| noise at code 46 (stretch), on switches as 4kT Ron | 150 uV max | 58.3 uV | tt | .noise estimate, extracted string and switch array, schematic blocks | met |
 | logic_bench, mismatches against the reference model | 0 max | 0 | no corner | sequencer RTL in Icarus | met |
 | logic_reset, X or Z outputs after reset | 0 max | 0 | no corner | sequencer RTL in Icarus | met |
 | flow_violations, routing DRC and antenna | 0 max | 0 | slow and fast Liberty | routed sequencer, OpenROAD | met |
 | flow_setup, 20 ns with a 5% derate | 0 ns min | 3.717 ns | slow and fast Liberty | routed sequencer, OpenROAD | met |
 | flow_hold, with a 5% derate | 0 ns min | 0.106 ns | slow and fast Liberty | routed sequencer, OpenROAD | met |
 
-The rows headroom, phase_margin_handover, vddl_off, vddl_off_out, scan, scan_out, tap_to_sel and
-own_tap are the project's own. tap_table is held a second time in signoff/string.toml, where it
-runs beside the string's DRC (KLayout and Magic), LVS and extraction, and tap_to_sel and own_tap
-run in signoff/switch.toml beside the switch array's DRC, LVS and extraction. The stability rows drive the buffer
-through 76 kohm, the largest resistance that sel sees in the channel. The settle bench also
-prints the largest excursion beyond the final level, under 0.001 mV on both edges at every
-corner in the same run.
+The rows headroom, systematic_offset, phase_margin_handover, phase_margin_sweep, supply_classab,
+rise_reversal, fall_reversal, vddl_off, vddl_off_out, scan, scan_out, tap_to_sel and own_tap are
+the project's own. tap_table is held a second time in signoff/string.toml, where it runs beside
+the string's DRC (KLayout and Magic), LVS and extraction, and tap_to_sel and own_tap run in
+signoff/switch.toml beside the switch array's DRC, LVS and extraction. The stability rows drive
+the buffer through 76 kohm, the largest resistance that sel sees in the channel.
+
+The class-AB output stage's figures from the same run:
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| VDDA current at codes 0, 32, 63 | 68.6, 69.1, 83.0 uA | | | supply |
+| output pair quiescent current at 0.3, 1.2, 2.7 V in | 15.2, 16.1, 16.6 uA | 12.8, 14.0, 15.1 uA | 23.1, 24.0, 23.7 uA | headroom |
+| its largest over its smallest over 0.3 to 2.7 V | 1.093 | 1.177 | 1.037 | headroom |
+| crossover, phase margin at 1.5 V into 30 pF, 1 kohm source | 1.22 MHz, 81.0 deg | 0.99 MHz, 87.7 deg | 1.85 MHz, 73.3 deg | model |
+| slew rate, rise and fall | 1.37, 1.28 V/us | 0.81, 0.75 V/us | 2.36, 2.35 V/us | model (fit to the buffer's step) |
+| settling, code 0 to 63 and 63 to 0 | 2.38, 2.54 us | 3.74, 4.08 us | 1.50, 1.58 us | settle |
 
 The planted faults are patches that signoff applies to a copy, and the run above caught each of
-them: xor_from_d4 (column XORs fed from d4) by levels_tt at 460.7 mV, detector_sense_on_vdda
-(the VDDL detector's sense gate on VDDA) by vddl_off at 4.55 to 5.99 uA, clamp_gates_swapped
-(the gates of the sel clamp swapped, so sel floats while en is low) by vddl_off_out at 1,199 to
-1,364 mV, open_tap1_nmos (tap 1's nfet held off) by scan at 758 to 967 mV, unequal_pmos_pair
-(one device of the buffer's pmos input pair at w=46 instead of 64) by levels at 32.6 to
-61.7 mV, scan_without_inversion (the scan losing its inversion of odd steps) by logic_bench
-with 30,604 mismatches, tap_strap_entry_head (each tap strapped to the wrong head of its
-segment) by the string's LVS, and row_selects_swapped (rows 2 and 3 of the switch array taking
-each other's selects) by the switch array's LVS. The three faults of the switch generator
-change functions that both the netlist and the layout are drawn from, so they reach the
-extracted array that the channel benches simulate. On a copy with unequal_pmos_pair, the scan bench at tt read OUT
-42.8 mV from the law (row scan_out), and the model bench at tt moved its code-32 level by
-41 mV (doc/design_notes.rst).
+them. In signoff/nikgam.toml: detector_sense_on_vdda (the VDDL detector's sense gate on VDDA) by
+vddl_off at 4.56 to 5.99 uA, clamp_gates_swapped (the gates of the sel clamp swapped, so sel
+floats while en is low) by vddl_off_out at 1,199 to 1,364 mV, unequal_pmos_pair (one device of the
+buffer's pmos input pair at w=46 instead of 64) by systematic_offset at 30.9 to 55.3 mV, and
+scan_without_inversion (the scan losing its inversion of odd steps) by logic_bench with 30,604
+mismatches. In signoff/switch.toml: xor_from_d4 (column XORs fed from d4) by own_tap with 32 wrong
+codes, open_tap1_nmos (tap 1's nfet held off) by tap_to_sel at 318 to 387 kohm, and
+row_selects_swapped (rows 2 and 3 taking each other's selects) by the switch array's LVS. In
+signoff/string.toml: tap_strap_entry_head (each tap strapped to the wrong head of its segment) by
+the string's LVS. The faults of the switch generator change functions that both the netlist and
+the layout are drawn from, so they reach the extracted array. Every planted fault runs on a bench
+of 120 s of CPU or less. On a patched copy with unequal_pmos_pair, the model bench at tt moved its
+code-32 level from 0.84051 to 0.80195 V and met the transistor channel within 0.01 mV
+(doc/design_notes.rst).
 
 ### Records
 
@@ -99,19 +117,20 @@ noise benches:
 | vhigh_unpowered, current into VHIGH with VDDA at 0 | 9.99 mA | 9.73 mA | 10.39 mA |
 | vhigh_unpowered, of which back out of the VDDA pin | 9.93 mA | 9.67 mA | 10.32 mA |
 | vhigh_unpowered, VHIGH current once VDDA is up | 10.0 uA | 9.0 uA | 11.3 uA |
-| levels, largest wrong-way move after a single-code step | 20.4 mV (code 32) | 11.1 mV (code 40) | 16.9 mV (code 40) |
-| settle, wrong-way move at the start of code 63 to 0 | 16.9 mV | 9.7 mV | 27.1 mV |
-| settle, largest reversal during code 0 to 63 | 18.9 mV | 18.0 mV | 10.6 mV |
-| settle, largest reversal during code 63 to 0 | 0 mV | 0 mV | 3.7 mV |
+| levels, largest wrong-way move after a single-code step | 23.3 mV (code 32) | 7.5 mV (code 40) | 11.7 mV (code 40) |
+| settle, wrong-way move at the start of code 0 to 63 | 0.12 mV | 0.10 mV | 0.15 mV |
+| settle, wrong-way move at the start of code 63 to 0 | 5.3 mV | 4.6 mV | 8.7 mV |
 | noise, series resistance of the two on gates at code 46 | 3.10 kohm | 6.00 kohm | 2.49 kohm |
 
 Each block's shortest bench was also run once at four crossings of the corner settings (slow
 and cold at VDDA 3.6 V, fast and hot at VDDA 3.0 V, slow at 85 C with high resistors, fast at
--20 C with low resistors) by `make -j4 crossings` on commit 2b00cd1, outside CI, with the switch
-array still simulated from its schematic. Every row held there, and doc/design_notes.rst records
-the figures. The model's studies of all 64 levels, all 4,032
-code-to-code transitions and 100,000 mismatch draws are in doc/model_results.rst, run on commit
-2b00cd1 before the switch array was drawn.
+-20 C with low resistors) by `make -j4 crossings` on commit db87431, outside CI, with both blocks
+extracted. The rise reversed by 5.47 mV at slow and 85 C there, which the larger gate capacitors
+of commit 2137cfd mended (1.52 mV), and settle and stability were run again at the crossings on
+that commit. Every row holds at every crossing, and doc/design_notes.rst records the figures. The
+model's studies of all 64 levels and all 4,032 code-to-code transitions (`make model-levels`, on
+commit 2137cfd) and of 100,000 mismatch draws (`make model-mismatch`, on commit db87431, whose
+buffer has the same DC circuit) are in doc/model_results.rst.
 
 ## Ports
 
@@ -138,7 +157,7 @@ code-0 tap, so OUT sits at VLOW.
 |---|---|---|
 | nikgam_string | cells/nikgam_string.spice, build/layout/string/nikgam_string.mag | 565 identical res_high_po units (2.85 x 4 um) in series and parallel groups, typed out by scripts/gen_string.py and drawn by scripts/draw_string.py |
 | nikgam_switch | cells/nikgam_switch.spice, build/layout/switch/nikgam_switch.mag | 64 tap gates, 8 column gates, two 3-to-8 decoders with enable, three column XORs, the gate that holds sel at t0 while en is low, typed out by scripts/gen_switch.py and drawn by scripts/draw_switch.py |
-| nikgam_buffer | cells/nikgam_buffer.spice | two-stage Miller amplifier, complementary input pairs with a tail current switch on its own reference, folded cascode, class-A output, Cc with nulling resistor |
+| nikgam_buffer | cells/nikgam_buffer.spice | two-stage Miller amplifier, complementary input pairs with a tail current switch on its own reference, folded cascode with a floating class-AB control and a copy of the nmos tail returned to the folding nodes, class-AB output, a Miller capacitor and nulling resistor on each output gate |
 | nikgam_bias | cells/nikgam_bias.spice | beta multiplier on res_high_po with a start-up that is off once running |
 | nikgam_iface | cells/nikgam_iface.spice | seven level shifters, VDDL-present detector, test gate |
 | nikgam_channel | cells/nikgam_channel.spice | top that wires the five blocks |
@@ -273,7 +292,7 @@ make model-levels    # the model's 64 levels and 4,032 code-to-code settling tim
 make model-mismatch  # 30-sample block runs, then 100,000 mismatch draws in the model
 make records         # the vhigh_unpowered record at tt, ss_cold and ff_hot
 make -j4 crossings   # each block's shortest bench at the four crossings, into build/crossings.txt
-make check           # the whole check of CI: unit tests, then signoff run on every configuration in signoff/
+make check           # the whole check of CI: unit tests, then signoff run on every configuration in signoff/, side by side
 make plots           # datasheet figures from the last signoff run and the built layout
 ```
 
