@@ -1,5 +1,7 @@
 """ron_max_kohm: largest tap-to-sel resistance over every code and level, from sel with and without
-the test current; ron_max_code and ron_max_level_v say where it lies.
+the test current; ron_max_code and ron_max_level_v say where it lies. The idle sweep may take
+coarser level steps than the loaded one: its sel offset from the tap and its current are
+interpolated, code by code, onto the loaded levels.
 
 wrong_taps counts the codes whose sel at zero current lies more than TOLERANCE from their own tap,
 and sel_err_max_mv is the largest such distance over all codes.
@@ -26,17 +28,32 @@ def sweep(table):
 
 
 def resistance(idle, loaded):
-    """Tap-to-sel resistance in ohms at every row of the two sweeps."""
+    """Tap-to-sel resistance in ohms at every row of the loaded sweep."""
     level, code, sel_idle, current_idle = idle
     level_loaded, code_loaded, sel_loaded, current_loaded = loaded
-    if len(level) != len(level_loaded):
-        raise DataError(f"sweeps have {len(level)} and {len(level_loaded)} rows")
-    if np.any(code != code_loaded) or np.any(np.abs(level - level_loaded) > 1e-9):
-        raise DataError("the two sweeps visit different codes or levels")
-    step = current_loaded - current_idle
+    codes = np.unique(code_loaded)
+    if not np.array_equal(np.unique(code), codes):
+        raise DataError("the two sweeps visit different codes")
+    grid = level_loaded[code_loaded == codes[0]]
+    offset = np.empty(len(level_loaded))
+    current = np.empty(len(level_loaded))
+    for value in codes:
+        mine = code == value
+        theirs = code_loaded == value
+        steps = level[mine]
+        target = level_loaded[theirs]
+        if len(target) != len(grid) or np.any(np.abs(target - grid) > 1e-9):
+            raise DataError(f"code {value}: the loaded sweep visits other levels than code {codes[0]}")
+        if len(steps) < 2 or np.any(np.diff(steps) <= 0):
+            raise DataError(f"code {value}: idle levels not rising")
+        if abs(target[0] - steps[0]) > 1e-9 or abs(target[-1] - steps[-1]) > 1e-9:
+            raise DataError(f"code {value}: the sweeps span different levels")
+        offset[theirs] = np.interp(target, steps, sel_idle[mine] - steps)
+        current[theirs] = np.interp(target, steps, current_idle[mine])
+    step = current_loaded - current
     if np.any(step <= 0):
         raise DataError("the loaded sweep does not push more current into sel than the idle one")
-    return (sel_loaded - sel_idle) / step
+    return (sel_loaded - level_loaded - offset) / step
 
 
 def figures(idle, loaded):
@@ -51,8 +68,8 @@ def figures(idle, loaded):
     wrong = {int(value) for value in code[error > TOLERANCE]}
     return {
         "ron_max_kohm": float(ron[worst]) / 1e3,
-        "ron_max_code": int(code[worst]),
-        "ron_max_level_v": float(level[worst]),
+        "ron_max_code": int(loaded[1][worst]),
+        "ron_max_level_v": float(loaded[0][worst]),
         "wrong_taps": len(wrong),
         "sel_err_max_mv": float(np.max(error)) * 1e3,
     }

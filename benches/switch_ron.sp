@@ -110,8 +110,9 @@ awarm warm_in warm_out warm
 .model warm d_buffer(rise_delay=1n fall_delay=1n input_load=0)
 
 * The resistance is the difference of two solutions about 10 mV apart, so the Newton tolerance is
-* tightened to keep its noise under 0.1%.
-.options reltol=1e-7
+* tightened to keep its noise under 0.1%. bypass skips the decoder devices, whose terminals do not
+* move while one code's levels are swept (7 nV on sel, a fifth off the run's time at tt).
+.options reltol=1e-7 bypass=1
 
 .control
 set num_threads=1
@@ -120,9 +121,12 @@ set wr_vecnames
 option numdgt=9
 save v(sel) v(code) i(vprobe)
 
-* 50 mV steps read the sharp peak at ss_cold about 1% low
-dc vcommon 0.3 2.7 0.05 vcode 0 63 1
+* the idle sweep finds the codes on a wrong tap and the sub-uV leakage offset of sel, which varies
+* slowly with level, so 0.3 V steps serve; the post interpolates it onto the loaded levels
+dc vcommon 0.3 2.7 0.3 vcode 0 63 1
 wrdata sel_idle.txt v(code) v(sel) i(vprobe)
+
+* 50 mV steps read the sharp peak at ss_cold about 1% low
 
 alter itest dc = 1u
 dc vcommon 0.3 2.7 0.05 vcode 0 63 1

@@ -26,7 +26,8 @@ xdut d0 d1 d2 d3 d4 d5 test_en vhigh vlow out test vddl vdda 0 nikgam_channel
 cline out 0 30p
 ctester test 0 100p
 
-.options method=gear
+* KLU: 10 s of CPU at tt against 17 s with the default sparse solver, the same figures
+.options method=gear klu
 .control
 set num_threads=1
 set wr_singlescale

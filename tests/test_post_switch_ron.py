@@ -8,9 +8,9 @@ LEVELS = np.round(np.arange(0.3, 2.7001, 0.1), 3)
 CURRENT = 1e-6
 
 
-def write_sweep(path, name, sel, current):
-    level = np.tile(LEVELS, 64)
-    code = np.repeat(np.arange(64), len(LEVELS))
+def write_sweep(path, name, sel, current, levels=LEVELS):
+    level = np.tile(levels, 64)
+    code = np.repeat(np.arange(64), len(levels))
     with open(path / name, "w") as handle:
         handle.write(" v-sweep v(code) v(sel) i(vprobe)\n")
         for row in zip(level, code, sel, np.full(len(level), current)):
@@ -24,6 +24,13 @@ def write_run(path, ron, offset=None):
     idle = tap + offset
     write_sweep(path, "sel_idle.txt", idle.ravel(), 0.0)
     write_sweep(path, "sel_loaded.txt", (idle + CURRENT * ron).ravel(), CURRENT)
+
+
+def write_coarse_run(path, ron, slope, levels):
+    """Idle sweep on the coarser levels with an offset of slope volts per volt, loaded on LEVELS."""
+    write_sweep(path, "sel_idle.txt", np.tile(levels * (1 + slope), 64), 0.0, levels)
+    write_sweep(path, "sel_loaded.txt", (np.tile(LEVELS * (1 + slope), (64, 1)) + CURRENT * ron).ravel(),
+                CURRENT)
 
 
 def flat(value=4e3):
@@ -82,6 +89,24 @@ def test_wrong_taps_counted(tmp_path, capsys):
     result = figures(capsys.readouterr().out)
     assert result["wrong_taps"] == 2
     assert result["sel_err_max_mv"] == pytest.approx(50, rel=1e-4)
+
+
+def test_coarse_idle_offset_interpolated(tmp_path, capsys):
+    ron = flat(6e3)
+    ron[20, 17] = 7.5e3
+    write_coarse_run(tmp_path, ron, 2e-4, LEVELS[::3])
+    post_switch_ron.measure(str(tmp_path))
+    result = figures(capsys.readouterr().out)
+    assert result["ron_max_kohm"] == pytest.approx(7.5, rel=1e-4)
+    assert result["ron_max_code"] == 20
+    assert result["ron_max_level_v"] == pytest.approx(LEVELS[17])
+    assert result["sel_err_max_mv"] == pytest.approx(0.54, rel=1e-3)
+
+
+def test_idle_sweep_short_of_the_loaded_span_fails(tmp_path):
+    write_coarse_run(tmp_path, flat(), 0.0, LEVELS[:-3:3])
+    with pytest.raises(DataError):
+        post_switch_ron.measure(str(tmp_path))
 
 
 def test_missing_code_fails(tmp_path):

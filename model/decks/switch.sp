@@ -34,6 +34,9 @@ isel 0 sel dc 0 ac 1
 
 * the buffer input is measured on its own, because with the buffer here every code needs a slow gmin-stepped operating point
 .options klu
+* ac solves its own operating point first; keepopinfo keeps it as a plot, so one solve per code
+* serves both files (with a separate op before ac the deck took 39 s at ss_cold, against 25 s)
+.options keepopinfo
 .control
 set num_threads=1
 set wr_singlescale
@@ -57,10 +60,10 @@ while index < 64
     alter vn$&place dc = $&inverse
     let place = place + 1
   end
-  op
-  wrdata switch_op_$&index v(sel)
   ac dec 1 1 100k
   wrdata switch_ac_$&index v(sel)
+  setplot previous
+  wrdata switch_op_$&index v(sel)
   destroy all
   let index = index + 1
 end
