@@ -97,8 +97,8 @@ Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 
 high resistors and capacitors) and ff_hot (3.6 V, 85 C, low resistors and capacitors), or over
 30 fixed-seed mismatch samples at tt where the row says so. All come from one clean-clone run of
 ``signoff run`` on signoff/nikgam.toml, signoff/string.toml and signoff/switch.toml and
-``make records``, the steps of the project's CI, at commit 2137cfd on 2026-12-25, whose verdict
-was SIGNOFF PASS for all three configurations. "Extracted" means that the string and the switch
+``make records``, the steps of the project's CI (``.ci/run`` with an empty HOME), at commit 94c50cb
+on 2026-12-25, whose verdict was SIGNOFF PASS for all three configurations. "Extracted" means that the string and the switch
 array were simulated from their drawn layouts with their wiring capacitance, and the other
 blocks from their schematics.
 
@@ -747,9 +747,8 @@ Figures
 The figures are drawn by ``make plots`` (scripts/plot_datasheet.py and scripts/plot_string.py)
 from the run folders of the last ``signoff run signoff/nikgam.toml`` and from the built layout.
 The script refuses a run whose inputs differ from the checkout, and each figure names the run
-and commit below its axes. The figures here come from the run of commit 2137cfd named above, and
-their captions say that the checkout had local changes, which were edits to the documents, the
-Makefile and the first lines of the fault patches.
+and commit below its axes. The figures here were drawn by ``make plots`` in the clean clone of
+commit 94c50cb from the run named above.
 
 .. figure:: levels.png
 
@@ -774,12 +773,12 @@ Makefile and the first lines of the fault patches.
 .. figure:: string_layout.png
 
    The drawn string, 103.5 x 270.8 um, in eight bands inside its ring of dummy units and its
-   substrate tap ring, built by ``make layout`` at commit 2137cfd.
+   substrate tap ring, built by ``make layout`` at commit 94c50cb.
 
 .. figure:: switch_layout.png
 
    The string and the switch array side by side, the array's west edge facing the string's
    east edge with the tap ports at the same heights (drawn 12 um apart here), with the
-   bounding-box area of each block, built by ``make layout`` at commit 2137cfd. Each row of
+   bounding-box area of each block, built by ``make layout`` at commit 94c50cb. Each row of
    eight tap gates sits at the height of its band; the column gates, the two decoders and the
    XORs lie under the array.

@@ -198,8 +198,8 @@ Class-AB buffer
 The class-A output stage, a pfet with an 85 uA sink, was replaced by a class-AB stage with a
 floating control in the summing branch. The figures come from ``signoff sim signoff/nikgam.toml
 BENCH --corner C`` on scratch copies of the buffer while it was sized (buffer and bias as
-schematics, the string and switch array extracted in the channel benches), and from the signoff
-run of commit 9cea780 where named.
+schematics, the string and switch array extracted in the channel benches), and from the
+clean-clone .ci/run of commit 94c50cb where named.
 
 Quiescent current over the handover
    With no copy of the nmos tail, the summing branch carries the folding current less half the
@@ -216,7 +216,7 @@ Supply over the 85 uA bar
    15 uA at tt, which the phase margin allows (65.8 degrees at ff_hot), the class-AB stacks and
    the tail copy's sense device were halved, and the tail went from 14.8 to 13.3 uA. The supply
    bench reads 83.0 uA at code 63, 68.6 uA at code 0 and 69.1 uA at code 32 in the run of commit
-   9cea780.
+   94c50cb.
 
 Offset from small folding sources
    The first sizing put 300 um2 in each folding source and 304 um2 in each mirror device, and
@@ -225,7 +225,8 @@ Offset from small folding sources
    over 8.5 pF), so each source's current mismatch counts about three times more at the input
    than the plan's estimate. The folding sources are now 167/7 um at 0.16 V of vdsat, the most
    the folding nodes leave at ss_cold, the mirror 48/12 um and the tail copies 58.6/5 um. Sigma
-   is 1.75 mV at 0.5 V and the offset row reads 5.70 mV in the run of commit 9cea780.
+   is 1.82 mV at 0.5 V (mean 0.24 mV) and the offset row reads 5.70 mV in the run of commit
+   94c50cb.
 
 Mirror pole against the offset
    A mirror of 130/15 um (1,950 um2 each) took sigma to 1.47 mV, but its 11 pF of gate put the
@@ -247,9 +248,11 @@ Output running ahead of its rise
    miller capacitors for the first tens of nanoseconds, so the gates swung freely and xmop drove
    the line. 1 pF from each gate to its rail and 2 pF on ntp cured it but cost 5 degrees at
    ff_hot. About 0.5 pF from each gate straight to out (xcdp, xcdn) holds the gates at the
-   start of the edge, and the run of commit 9cea780 reads 0.30 mV of rise reversal at most. At
-   the crossing of ss and 85 C, 0.5 pF still left 5.47 mV, and 0.65 pF takes it to 1.52 mV for
-   0.1 us more of settling at ss_cold and half a degree of margin (see Crossings).
+   start of the edge; with 0.5 pF a signoff run of the buffer before it was committed read
+   0.30 mV of rise reversal at most at the three corners. At the crossing of ss and 85 C,
+   0.5 pF still left 5.47 mV, and 0.65 pF takes it to 1.52 mV for 0.1 us more of settling at
+   ss_cold and half a degree of margin (see Crossings); the run of commit 94c50cb reads no
+   reversal at the three corners.
 
 Nulling resistor against the reversal
    A nulling resistor of 23 kohm in place of 18 kohm raised the phase margin at ff_hot from 60.6
@@ -482,16 +485,19 @@ Switch array extracted
    share of each junction was not split out.
 
 Tap-to-sel resistance
-   The switch array's own bench (benches/switch_ron.sp) selects every code over 0.3 to 2.7 V
-   in 50 mV steps, reads sel with no current and with 1 uA drawn through the path, and holds
-   every other tap 50 mV away so that a wrong tap shows. The worst path is 8.42 kohm at
+   The switch array's own bench (benches/switch_ron.sp) selects every code over 0.3 to 2.7 V,
+   reads sel with no current in 0.3 V steps and with 1 uA drawn through the path in 50 mV
+   steps, the idle offset interpolated onto the loaded levels, and holds every other tap 50 mV
+   away so that a wrong tap shows. The worst path is 8.42 kohm at
    ss_cold and 1.7 V on the schematic and 8.74 kohm on the extraction (``signoff run
    signoff/switch.toml``), where each gate is drawn as two fingers of half the width. The
    generator's comment had each gate at 3.9 kohm at 1.55 V; a probe of the column line on the
    schematic at ss_cold found 4.25 kohm for each gate at 1.725 V, and the comment now says
    about 4.3 kohm near 1.7 V. The bench solves each dc point from scratch under the kit's
    HSPICE mode, which took 4 min 51 s at tt; an idle XSPICE instance puts the sweep on ngspice's
-   warm-started path (about 30 s, agreeing within 0.06 % with reltol 1e-7).
+   warm-started path (about 30 s, agreeing within 0.06 % with reltol 1e-7). Each change of
+   code costs about 38 Newton iterations, a point within one code about 4, so the idle sweep's
+   coarser steps save less than its points suggest (see CI time).
 
 Switch array area
    The drawn array measures 138.1 x 309.3 um, 42,730 um2, against 28,034 um2 for the string.
@@ -505,26 +511,24 @@ Crossings
 ---------
 
 Each block's shortest bench ran once at four crossings of the corner settings, outside CI, by
-``make -j4 crossings`` on commit db87431, which calls ``signoff sim signoff/nikgam.toml BENCH
+``make -j4 crossings`` on commit 94c50cb, which calls ``signoff sim signoff/nikgam.toml BENCH
 --corner C --at X --samples 0`` for each bench and crossing and collects the lines in
 build/crossings.txt. The string and the switch array are the extracted layouts and the other
 blocks their schematics. The ss_cold crossings keep VDDL at 1.62 V, so ss_cold at VDDA 3.6 V is
 the level shifters' hardest case. The offset is nominal (no mismatch), at 0.5, 1.5 and 2.5 V,
 and the stability bench drives the buffer through 76 kohm.
 
-One case missed a row there: at ss_cold and 85 C the rise reversed by 5.47 mV against the 5 mV of
-rise_reversal. It was mended by raising xcdp and xcdn from 0.5 to 0.65 pF (commit 2137cfd), and
-settle and stability were run again at the four crossings on that commit with ``make -j2
-build/crossings/settle.txt build/crossings/stability.txt``. Those two rows of the table come
-from that run, the others from commit db87431, whose buffer differs only in those two
-capacitors. No case fails now.
+One case missed a row in an earlier run of the same target, before the class-AB buffer was
+committed, when xcdp and xcdn were 0.5 pF: at ss_cold and 85 C the rise reversed by 5.47 mV
+against the 5 mV of rise_reversal. Raising both to 0.65 pF mended it (1.52 mV in the table
+below). No case fails now.
 
 =========================== ============== ============== ============== ==============
 Bench and figure            ss_cold,       ff_hot,        ss_cold,       ff_hot,
                             VDDA 3.6 V     VDDA 3.0 V     85 C           -20 C
 =========================== ============== ============== ============== ==============
 taps, err_max_mv            1.786          1.785          1.786          1.785
-startup, time_us            0.138          0.237          0.017          0.001
+startup, time_us            0.137          0.236          0.023          0.072
 startup, ibias_ua           5.26           12.61          7.93           8.16
 vddl_off, excess_ua         -2.1e-5        2.1e-5         2.3e-5         -2.6e-5
 vddl_off, out_t0_mv         0.031          0.129          0.062          0.046
@@ -535,10 +539,10 @@ headroom, iq low/mid/high   14.1/15.3/16.5 21.3/22.0/21.5 17.3/18.4/19.1 13.4/14
 offset, largest abs mV      0.031          0.128          0.062          0.047
 settle, rise_us / fall_us   3.60 / 3.98    1.53 / 1.59    2.95 / 3.07    1.83 / 2.01
 settle, reversal rise/fall  0.12 / 0       0 / 0          1.52 / 0       0 / 0
-testmode, err_mv            0.0105         0.0009         0.0022         0.0086
-levels, err_max_mv          1.754          1.653          1.726          1.741
+testmode, err_mv            0.0105         0.0009         0.0023         0.0082
+levels, err_max_mv          1.753          1.653          1.726          1.741
 levels, step_min_mv         1.498          1.499          1.498          1.499
-levels, glitch_mv (code)    27.6 (32)      12.3 (40)      27.2 (32)      9.7 (40)
+levels, glitch_mv (code)    27.3 (32)      12.2 (40)      26.1 (32)      9.7 (40)
 =========================== ============== ============== ============== ==============
 
 The lowest margin, 61.0 degrees at ff and -20 C into 30 pF at 0.9 V, stays above the 55 degrees
@@ -590,36 +594,36 @@ output 1.9 ns after, on both edges, and en stayed at VDDA.
 Bench CPU
 ---------
 
-CPU of one run of each bench at tt (user time of ngspice, or of the script for logic), rerun in
-plain ngspice from the decks that the signoff run of commit db87431 wrote, eight at a time on
-8 cores while a make target used two more. The model bench's own cpu_s comes from that signoff
-run, where every core was busy. flow was not rerun here. Runs per CI is the count in the three
-configurations and ``make records``, planted faults included.
+CPU of one run of each bench at tt (user time of ngspice), rerun in plain ngspice from the decks
+that the clean-clone .ci/run of commit 94c50cb wrote, eight at a time on 8 cores with nothing
+else running. The model's figure is its own cpu_s, from the same rerun of its command; the CI run
+itself read 58.9, 102.6 and 72.3 s at tt, ss_cold and ff_hot with every core busy. logic and flow
+were not rerun here; scripts/logic.sh, run alone in the same clone, took 0.94 s of CPU. Runs per
+CI is the count in the three configurations and ``make records``, planted faults included. The budget is the architecture's CPU per run, where it gives one.
 
-====================== ========= ============= ==========================================
-Bench                  CPU (s)   Runs per CI   Note
-====================== ========= ============= ==========================================
-levels                 74.9      33            30 of them mismatch samples
-scan                   184.1     3             d_cosim with a 1 MHz clock over 385 us
-model                  124.3     3             108 to 197 s over the corners
-switch_ron             72.5      9             3 of the row, 6 of two planted faults
-pm_sweep               73.3      6
-vddl_off               56.2      9             3 of the row, 6 of two planted faults
-testmode               49.0      3
-settle                 36.6      3
-noise                  30.9      3
-supply                 21.7      1
-vhigh_unpowered        18.7      3             ff_hot, make records
-taps                   9.8       6             3 in nikgam, 3 in string
-startup                2.3       3
-offset                 1.8       90
-stability              1.2       30
-headroom               1.0       6             3 of the row, 3 of a planted fault
-logic                  0.9       2             1 of the row, 1 of a planted fault
-====================== ========= ============= ==========================================
+====================== ========= ========= ============= ==========================================
+Bench                  CPU (s)   Budget    Runs per CI   Note
+====================== ========= ========= ============= ==========================================
+scan                   113.7     150       3             d_cosim with a 1 MHz clock over 385 us
+levels                 46.5      45        33            30 of them mismatch samples; over budget
+pm_sweep               36.5      60        6
+model                  32.8      120       3
+switch_ron             29.7                9             3 of the row, 6 of two planted faults
+testmode               23.9      120       3
+settle                 19.8      30        3
+vddl_off               18.7      20        9             3 of the row, 6 of two planted faults
+noise                  17.0      10        3             over budget
+supply                 13.6      30        1
+vhigh_unpowered        10.3      10        3             make records; over budget
+taps                   4.8       5         6             3 in nikgam, 3 in string
+startup                3.3       20        3
+offset                 1.7       5         90
+stability              1.2       5         30
+headroom               1.0                 6             3 of the row, 3 of a planted fault
+====================== ========= ========= ============= ==========================================
 
-Every planted fault reruns a bench of 75 s of CPU or less. The step limits on the long
-transients (20 ns for settle, 200 ns for supply and the model's channel, 500 ns for testmode and
+Every planted fault reruns logic, headroom, vddl_off or switch_ron, 30 s of CPU or less. The
+step limits on the long transients (20 ns for settle, 200 ns for supply and the model's channel, 500 ns for testmode and
 scan) took testmode from 170 to 46 s, settle from 63 to 32 s, supply from 41 to 22 s and scan from
 250 to 205 s in a side-by-side run of the same decks, with settle, scan and supply reading the same
 figures and testmode moving by under 1 uV. levels was left at its 100 ns step, because a 1 us
@@ -631,19 +635,26 @@ CI time
    and its planted faults 1,148 s, because open_tap1_nmos reran the scan bench and two more
    faults reran levels at three corners. The faults of the switch generator now fail the switch
    array's own rows on switch_ron, the unequal pair fails systematic_offset on the headroom
-   bench, the configurations run side by side and the records' three corners in one call. The
-   run of ``make records`` and ``make check`` on commit 2137cfd took 964 s on 8 cores: 25 s of
-   records, the channel's rows 846 s and its faults 75 s, the switch array's rows 178 s and its
-   faults 308 s beside them, and the string's 10 and 14 s. The channel's faults take 9 % of its
-   rows' time. The switch array's faults take longer than its rows, because each rebuilds and
-   extracts the array and reruns switch_ron at three corners, and over the three configurations
-   the faults take 38 % of the rows' time, but they end inside the channel's rows.
+   bench, the configurations run side by side and the records' three corners in one call.
 
-   The clean-clone run of .ci/run on commit fc71eee with an empty HOME took 769 s on 8 cores
-   and ended SIGNOFF PASS for all three configurations with every planted fault caught: the
-   channel's rows 654 s and its faults 65 s (10 %), the switch array's rows 112 s and its faults
-   216 s, the string's 8 and 12 s. Its model bench read 85, 139 and 99 s of cpu_s at tt, ss_cold
-   and ff_hot, so at ss_cold it is still over its 120 s budget.
+   The clean-clone .ci/run of commit 4a717c5 with an empty HOME took 655 s on 8 cores and ended
+   SIGNOFF PASS for all three configurations: the channel's rows 564 s and its faults 56 s, the
+   switch array's rows 94 s and its faults 210 s, the string's 11 and 10 s, so the faults took
+   276 s against 669 s of rows, 41 %. Each of the switch array's three faults runs with two of
+   the eight cores, so a fault's three corners of switch_ron take two rounds. The idle sweep of
+   switch_ron now takes 0.3 V steps, its sub-uV offset interpolated onto the loaded levels, and
+   device bypass is on (the same rows to five digits at tt and ss_cold), which took the bench
+   from 48.9 to 39.8 s at tt under ``signoff sim`` alone; KLU took vddl_off from 29.8 to 16.9 s
+   at tt in plain ngspice, with the same figures.
+
+   The clean-clone .ci/run of commit 94c50cb with an empty HOME took 514 s on 8 cores and ended
+   SIGNOFF PASS for all three configurations with every planted fault caught: the channel's
+   rows 448 s and its faults 32 s (7 %), the switch array's rows 59 s and its faults 110 s, the
+   string's 6 and 8 s. Over the three configurations the faults took 150 s against 513 s of
+   rows, 29 %. The switch array's faults alone still take longer than its rows, because each
+   rebuilds and extracts the array and reruns switch_ron at three corners on two cores; they
+   end inside the channel's rows. The model bench read 58.9, 102.6 and 72.3 s of cpu_s at tt,
+   ss_cold and ff_hot, inside its 120 s budget.
 
 Channel benches
 ---------------
@@ -748,8 +759,9 @@ Unequal pmos input pair
    0.5 V and -0.61 mV at 1.5 V at tt, so the error sits where the pmos pair carries the tail.
    The model takes E(V) from the buffer's own dc sweep and follows the fault into every level.
    The figures below come from ``signoff sim signoff/nikgam.toml BENCH --corner tt --samples 0``
-   on commit db87431 and on a patched copy of it, with the extracted string and switch array and
-   the other blocks as schematics, and from the signoff run of that commit for systematic_offset.
+   on a patched copy of commit 94c50cb, with the extracted string and switch array and the
+   other blocks as schematics, and for the clean channel and systematic_offset from the
+   clean-clone .ci/run of that commit.
 
    ============================== ========= ========= ==========
    Figure                         Clean     Fault     Limit
@@ -777,9 +789,13 @@ Model bench over its CPU budget
    operating points and ac runs: every op and ac plot stayed in memory with all 1,500 nodes,
    and each code took longer than the last. The deck now saves sel alone and drops its plots
    once written, which took it from 93 to 32 s of CPU at tt alone, with identical tables, and
-   the channel transient takes steps of 200 ns at most. The signoff run of commit db87431 read
-   124, 197 and 108 s at tt, ss_cold and ff_hot with every core busy. At ss_cold the bench is
-   still over its budget, and the same decks read about 90 s there on a lightly loaded machine.
+   the channel transient takes steps of 200 ns at most. The clean-clone .ci/run of commit
+   4a717c5 read 67.6, 125.3 and 78.9 s at tt, ss_cold and ff_hot with every core busy, still
+   over the budget at ss_cold. The deck still solved each code's operating point twice, once
+   for op and once inside ac, which solves its own first; it now keeps that one
+   (keepopinfo) and writes sel from it, which took the deck from 39 to 25 s at ss_cold with
+   the same files for all 64 codes. The clean-clone .ci/run of commit 94c50cb read 58.9, 102.6
+   and 72.3 s with every core busy, inside the budget.
 
 Slew fitted on the steady part of the step
    The model took its slew rates as the mean between 0.8 and 2.2 V, which folded the climb-back

@@ -446,7 +446,7 @@ Review of the class-AB buffer
 The findings of the review of the class-AB and power-down plan that belong to the output stage
 (Q1 to Q4) and of the review of the drawn fold (D1 to D4) were taken with the class-AB buffer.
 Power-down (Q5) and the switch array's compaction (D5) are the next step of the plan and are not
-built yet. The runs named below are the signoff run of commit 2137cfd and the make
+built yet. The runs named below are the clean-clone .ci/run of commit 94c50cb and the make
 targets that design_notes.rst and model_results.rst name.
 
 .. list-table::
@@ -494,19 +494,21 @@ targets that design_notes.rst and model_results.rst name.
      - CI took 2,641 s, half of it in planted faults that reran the 400 s scan bench and the
        levels bench at three corners.
      - serious
-     - Faults on the switch array run in its own configuration on its 3 s bench, the unequal
-       pair fails the new systematic_offset row on the headroom bench, and the long transients
+     - Faults on the switch array run in its own configuration on switch_ron (30 s of CPU at
+       tt), whose idle sweep takes 0.3 V steps; the unequal pair fails the new
+       systematic_offset row on the headroom bench; vddl_off runs on KLU; the long transients
        take a step limit. The CPU of one run of each bench is tabled in design_notes.rst.
-     - the clean-clone .ci/run of fc71eee took 769 s on 8 cores, the channel's faults 65 s
-       against its rows' 654 s; over the three configurations the faults take 38 % of the rows'
-       time (design_notes.rst, CI time)
+     - the clean-clone .ci/run of 94c50cb took 514 s on 8 cores, the channel's faults 32 s
+       against its rows' 448 s; over the three configurations the faults took 150 s against
+       513 s of rows, 29 % (design_notes.rst, CI time)
    * - D2
      - The model bench took 194 to 226 s of CPU against its 120 s budget.
      - minor
      - The switch deck drops its op and ac plots after each code (93 to 32 s of CPU alone) and
-       the channel transient takes a step limit.
-     - the model bench's cpu_s: 85, 139 and 99 s at tt, ss_cold and ff_hot in the clean-clone
-       .ci/run of fc71eee, still over the budget at ss_cold
+       takes each code's operating point from the one that its ac analysis solves (39 to 25 s
+       at ss_cold), and the channel transient takes a step limit.
+     - the model bench's cpu_s: 58.9, 102.6 and 72.3 s at tt, ss_cold and ff_hot in the
+       clean-clone .ci/run of 94c50cb, with every core busy
    * - D3
      - unequal_pmos_pair.patch applied only with fuzz.
      - minor

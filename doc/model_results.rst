@@ -13,9 +13,7 @@ and the interface from their schematics.
 Runs
 ----
 
-``make model-levels`` ran on commit 2137cfd. ``make model-mismatch`` ran on commit db87431,
-whose buffer differs from that of 2137cfd only in the capacitors XCdp and XCdn, which carry no DC
-current, so the offsets and tap ratios that it draws from are the same. Other simulations shared
+``make model-levels`` and ``make model-mismatch`` ran on commit 94c50cb. Other simulations shared
 the machine, and neither target was timed. The draws use the numpy seed 2212
 (``model.studies.SEED``), and the 30 mismatch samples of each block bench are signoff's fixed
 seeds 1 to 30.
@@ -57,7 +55,7 @@ run is 10 us long in 2 ns steps, and a transition still outside the band at its 
 target. Halving the step moved no settling time by more than 2 ns and the slowest of each corner
 by at most 0.043 % (tt), so the 2 ns step is kept.
 
-.. list-table:: Model, make model-levels on commit 2137cfd
+.. list-table:: Model, make model-levels on commit 94c50cb
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -119,8 +117,8 @@ close to the limit, which the specification sets for the full-scale steps alone.
 Against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The transistor figures come from the signoff run of commit 2137cfd, the same circuit, whose
-levels and settle benches print each corner on its own.
+The transistor figures come from the clean-clone .ci/run of commit 94c50cb, the same circuit,
+whose levels and settle benches print each corner on its own.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +127,7 @@ levels and settle benches print each corner on its own.
    * - Figure
      - Corner
      - Model
-     - Transistors, run of 2137cfd
+     - Transistors, run of 94c50cb
    * - Worst level error
      - tt
      - 1.735 mV
@@ -277,7 +275,7 @@ offset of the samples (-0.105 to +0.237 mV) is left out, because the nominal E(V
 the offset of the buffer without mismatch (-0.051 to -0.017 mV at tt), and the means lie within
 one standard error of 30 samples (0.29 to 0.33 mV) of it.
 
-.. list-table:: Buffer offset of 30 samples, make model-mismatch on commit db87431 (schematic buffer and bias)
+.. list-table:: Buffer offset of 30 samples, make model-mismatch on commit 94c50cb (schematic buffer and bias)
    :header-rows: 1
    :widths: 34 33 33
 
@@ -329,7 +327,7 @@ of one draw, and the smallest step the least rise between adjacent codes. The ro
 split the draws into 3,333 groups of 30, the size of a mismatch run in CI, and take the worst of
 each group.
 
-.. list-table:: Model, make model-mismatch on commit db87431, tt, 100,000 draws (mV)
+.. list-table:: Model, make model-mismatch on commit 94c50cb, tt, 100,000 draws (mV)
    :header-rows: 1
    :widths: 24 8 8 8 8 8 8 8 8 8 8
 
@@ -398,7 +396,7 @@ buffer's gate area, and the level errors of the draws grow with it.
 Against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The signoff run of commit 2137cfd gives 5.609 mV as the worst level error of the channel's 30
+The clean-clone .ci/run of commit 94c50cb gives 5.609 mV as the worst level error of the channel's 30
 mismatch samples (levels_mismatch, sample 7) and 1.477 mV as their smallest step
 (monotonic_mismatch). The worst level errors of the 30 samples spread from 1.615 to 5.609 mV,
 with a mean of 3.171 mV and a sigma of 1.034 mV.

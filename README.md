@@ -25,16 +25,17 @@ supply VDDL through level shifters.
 ## Results
 
 Every figure below comes from `signoff run` on signoff/nikgam.toml, signoff/string.toml and
-signoff/switch.toml and from `make records`, run on commit 2137cfd on 2026-12-25, the same steps
-that `make check` and `.ci/run` take. The string and the switch array are simulated from their
+signoff/switch.toml and from `make records`, run by `.ci/run` on a clean clone of commit 94c50cb
+on 2026-12-25 with an empty HOME. The string and the switch array are simulated from their
 Magic layouts, extracted with capacitance only, in every channel bench and in the model's block
 runs. The buffer, bias and interface are simulated from their schematics. Each figure is the
 worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high resistors and capacitors)
 and ff_hot (3.6 V, 85 C, low resistors and capacitors), or over 30 fixed-seed mismatch samples at
 tt where the row says so. The verdict was SIGNOFF PASS for all three configurations. The run took
-964 s on 8 cores, with a make target on two more cores for part of it: 25 s of records, then the
-three configurations side by side, the channel's rows in 846 s and its planted faults in 75 s, and
-beside them the switch array's rows in 178 s and its faults in 308 s.
+514 s on 8 cores: records, unit tests and builds, then the three configurations side by side, the
+channel's rows in 448 s and its planted faults in 32 s, and beside them the switch array's rows in
+59 s and its faults in 110 s and the string's in 6 and 8 s. Over the three configurations the
+planted faults took 150 s against 513 s of rows, 29 %.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -124,13 +125,12 @@ noise benches:
 
 Each block's shortest bench was also run once at four crossings of the corner settings (slow
 and cold at VDDA 3.6 V, fast and hot at VDDA 3.0 V, slow at 85 C with high resistors, fast at
--20 C with low resistors) by `make -j4 crossings` on commit db87431, outside CI, with both blocks
-extracted. The rise reversed by 5.47 mV at slow and 85 C there, which the larger gate capacitors
-of commit 2137cfd mended (1.52 mV), and settle and stability were run again at the crossings on
-that commit. Every row holds at every crossing, and doc/design_notes.rst records the figures. The
-model's studies of all 64 levels and all 4,032 code-to-code transitions (`make model-levels`, on
-commit 2137cfd) and of 100,000 mismatch draws (`make model-mismatch`, on commit db87431, whose
-buffer has the same DC circuit) are in doc/model_results.rst.
+-20 C with low resistors) by `make -j4 crossings` on commit 94c50cb, outside CI, with both blocks
+extracted. Every row holds at every crossing, and doc/design_notes.rst records the figures; the
+largest rise reversal there is 1.52 mV at slow and 85 C, where an earlier cut of the buffer with
+smaller gate capacitors reversed by 5.47 mV. The model's studies of all 64 levels and all 4,032
+code-to-code transitions (`make model-levels`) and of 100,000 mismatch draws (`make
+model-mismatch`), both on commit 94c50cb, are in doc/model_results.rst.
 
 ## Ports
 
