@@ -126,9 +126,8 @@ save v(sel) v(code) i(vprobe)
 dc vcommon 0.3 2.7 0.3 vcode 0 63 1
 wrdata sel_idle.txt v(code) v(sel) i(vprobe)
 
-* 50 mV steps read the sharp peak at ss_cold about 1% low
-
 alter itest dc = 1u
+* 50 mV steps read the sharp peak at ss_cold about 1% low
 dc vcommon 0.3 2.7 0.05 vcode 0 63 1
 wrdata sel_loaded.txt v(code) v(sel) i(vprobe)
 .endc
