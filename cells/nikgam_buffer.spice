@@ -63,7 +63,8 @@ XMn2 na1 inn ntn vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=8
 * nmos tail added back
 * A sixteenth of the nmos tail, mirrored eight times into each folding node, returns what the nmos
 * pair draws, so the summing branches and the class-ab control carry the same current on both
-* sides of the handover, and the output pair's quiescent current stays within 10% over the range.
+* sides of the handover, and the output pair's quiescent current moves by 4 to 18% over the range
+* (9% at tt, 18% at ss and -20 C).
 XMcs ncp nsw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMcd ncp ncp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=7.3 l=5 ad=2.12 as=2.12 pd=15.18 ps=15.18
 * 293 um2 each, because their difference is an offset above the handover
