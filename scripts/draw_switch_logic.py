@@ -6,7 +6,7 @@ import os
 import sys
 
 GRID = 0.005
-PITCH = 12.0
+PITCH = 8.5
 
 # rails, with the taps under them
 RAIL = 1.2
@@ -41,20 +41,22 @@ STUB_VIA = 1.8
 LABEL = 0.4
 
 # nand column offsets in a decoder slice, gates en, x0, x1, x2 from the west
-NAND_X = 3.2
-INVERTER_X = 10.0
-TRUE_X = 2.0
-COMPLEMENT_X = 4.0
+NAND_X = 0.9
+INVERTER_X = 7.4
+COMPLEMENT_X = NAND_X + DEVICE_PITCH / 2
+TRUE_X = COMPLEMENT_X + 1.0
 DECODER_INPUTS = ["x0", "x1", "x2", "x0b", "x1b", "x2b", "en"]
 
-# xor: input stubs at the west end, then the two aoi22 side by side
+# xor: input stubs at the west end, then the two aoi22 side by side, outputs between them
 XOR_INPUTS = ["a", "ab", "b", "bb"]
 XOR_STUB_X = [0.6, 1.3, 2.0, 2.7]
+XOR_OUTPUT_X = {"x": 9.1, "xb": 9.8}
 # x leaves on the lower track, so the drop from xb's pfets to its own track never crosses it
 XOR_GATES = {"x": ["b", "a", "ab", "bb"], "xb": ["bb", "a", "ab", "b"]}
-XOR_X = 3.6
+XOR_X = 3.0
 XOR_HALF_PITCH = 7.6
-XOR_WIDTH = 17.6
+XOR_WIDTH = 17.0
+XOR_TRACK_END = 0.4
 
 DRIVER_X = 1.4
 DRIVER_WIDTH = 3.0
@@ -312,25 +314,28 @@ def aoi22(layout, origin, gates, tracks, output):
     pull_up = (left + right) / 2
     layout.via("via1", pull_up, layout.pfet_y + PAD_VIA)
     layout.vertical("metal2", pull_up, output, layout.pfet_y + PAD_VIA)
+    layout.horizontal("metal2", output, pull_down, pull_up)
     return pull_down
 
 
 def xor():
-    """nikgam_switch_xor: inputs from the south edge on metal3, x and xb out of the east edge."""
+    """nikgam_switch_xor: inputs from the south edge and outputs to the north edge, on metal3."""
     layout = Layout("nikgam_switch_xor", XOR_WIDTH, len(XOR_INPUTS) + 2, 4)
     layout.rails()
     tracks = {name: layout.track(index) for index, name in enumerate(XOR_INPUTS)}
     outputs = {name: layout.track(len(XOR_INPUTS) + index) for index, name in enumerate(XOR_GATES)}
+
+    # tracks end short of the sides, so xors abut
     for y in tracks.values():
-        layout.horizontal("metal2", y, 0, layout.width)
+        layout.horizontal("metal2", y, XOR_TRACK_END, layout.width - XOR_TRACK_END)
     for half, (name, gates) in enumerate(XOR_GATES.items()):
         x = aoi22(layout, XOR_X + half * XOR_HALF_PITCH, gates, tracks, outputs[name])
-        layout.horizontal("metal2", outputs[name], x, layout.width)
+        layout.horizontal("metal2", outputs[name], x, XOR_OUTPUT_X[name])
 
     for name, x in zip(XOR_INPUTS, XOR_STUB_X):
         layout.stub(name, x, tracks[name], north=False)
-    for name, y in outputs.items():
-        layout.east_label(name, y)
+    for name, x in XOR_OUTPUT_X.items():
+        layout.stub(name, x, outputs[name], north=True)
     layout.rail_labels()
     return layout.result()
 

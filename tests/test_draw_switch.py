@@ -4,6 +4,7 @@ import pytest
 
 import draw_string
 import draw_switch
+import draw_switch_logic
 import gen_switch
 
 
@@ -95,10 +96,58 @@ def test_every_gate_sits_in_the_column_of_its_code(drawn):
 def test_decoders_are_one_cell_placed_twice(drawn):
     placed = placements(drawn[0])
     assert placed["columns"][0] == placed["rows"][0] == "nikgam_switch_dec3"
-    assert placed["columns"][1] == draw_switch.slot(0)
-    # the row decoder's selects rise half a column east of the column lines
-    assert placed["rows"][1] == draw_switch.slot(0) + draw_switch.PITCH / 2
+    assert placed["columns"][1] == draw_switch.slot(0) + draw_switch.COLUMN_DECODER_X
+    assert placed["rows"][1] == draw_switch.slot(0) + draw_switch.ROW_DECODER_X
     assert [placed[f"xor{bit}"][0] for bit in range(3)] == ["nikgam_switch_xor"] * 3
+
+
+def test_logic_sits_between_gate_rows_within_the_string(drawn):
+    script, heights, gate_row = drawn[0], drawn[2], drawn[3]
+    placed = placements(script)
+    sizes = {cell: draw_switch_logic.outline(function()[0]) for cell, function in (
+        ("nikgam_switch_dec3", draw_switch_logic.decoder), ("nikgam_switch_xor", draw_switch_logic.xor),
+        ("nikgam_switch_inv", draw_switch_logic.inverter))}
+    rows = [(bottom, bottom + draw_switch.CELL_H) for bottom in [gate_row] + heights]
+    east = draw_switch.slot(draw_switch.COLUMNS) + draw_switch.TRUNK_X["vdda"] + draw_switch.TRUNK_HALF
+    for name in ("rows", "columns", "xor0", "xor1", "xor2", "driver"):
+        cell, x, y = placed[name]
+        width, height = sizes[cell]
+        assert gate_row < y and y + height < heights[-1] + draw_switch.CELL_H
+        assert all(y + height + draw_switch.GAP <= low + 1e-9 or high + draw_switch.GAP <= y + 1e-9
+                   for low, high in rows), name
+        assert x + width <= east + 1e-9
+
+
+def test_outputs_and_inputs_fall_clear_of_the_column_lines():
+    # metal3 stubs 0.4 um wide and column lines 0.3 um wide, 0.3 um apart
+    lines = [draw_switch.LINE_X + draw_switch.PITCH * shift for shift in (-1, 0, 1)]
+    stubs = [draw_switch.COLUMN_DECODER_X + draw_switch_logic.TRUE_X,
+             draw_switch.COLUMN_DECODER_X + draw_switch_logic.COMPLEMENT_X,
+             draw_switch.ROW_DECODER_X + draw_switch_logic.TRUE_X,
+             draw_switch.ROW_DECODER_X + draw_switch_logic.COMPLEMENT_X]
+    stubs += [draw_switch.XOR_X + x for x in draw_switch_logic.XOR_STUB_X]
+    stubs += [draw_switch.XOR_X + x - draw_switch.PITCH for x in draw_switch_logic.XOR_OUTPUT_X.values()]
+    for stub in stubs:
+        assert all(abs(stub - line) >= 0.65 for line in lines), stub
+    # the selects and the address lanes on metal4 keep 0.4 um apart
+    lanes = sorted(stubs[:4]) + draw_switch.LANES
+    assert all(upper - lower >= 0.7 - 1e-9 for lower, upper in zip(lanes, lanes[1:]))
+
+
+def test_area_within_budget(drawn):
+    script = drawn[0]
+    matches = [re.match(r"box values (\S+)um (\S+)um (\S+)um (\S+)um", line) for line in top_lines(script)]
+    corners = [[float(value) for value in match.groups()] for match in matches if match]
+    west, south = min(corner[0] for corner in corners), min(corner[1] for corner in corners)
+    east, north = max(corner[2] for corner in corners), max(corner[3] for corner in corners)
+    assert west == 0.0
+    assert (east - west) * (north - south) < 19000
+
+
+def test_address_and_enable_enter_at_the_south_edge(drawn):
+    found, gate_row = labels(drawn[0]), drawn[3]
+    for name in [f"a{bit}" for bit in range(6)] + [f"a{bit}b" for bit in range(6)] + ["en"]:
+        assert found[name][1] == gate_row, name
 
 
 def test_every_port_of_the_schematic_is_labelled(drawn):

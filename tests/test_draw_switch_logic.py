@@ -11,7 +11,7 @@ CELLS = {"nikgam_switch_dec3": draw_switch_logic.decoder, "nikgam_switch_xor": d
 EDGES = {
     "nikgam_switch_dec3": dict(west=["x0", "x1", "x2", "x0b", "x1b", "x2b", "en", "vdda", "vss"],
                                north=[f"s{index}{suffix}" for suffix in ("", "b") for index in range(8)]),
-    "nikgam_switch_xor": dict(south=["a", "ab", "b", "bb"], east=["x", "xb"], west=["vdda", "vss"]),
+    "nikgam_switch_xor": dict(south=["a", "ab", "b", "bb"], north=["x", "xb"], west=["vdda", "vss"]),
     "nikgam_switch_inv": dict(west=["in", "vdda", "vss"], east=["out"]),
 }
 
@@ -64,8 +64,8 @@ def test_pin_layers(drawn):
             assert layer == "metal1"
         elif cell == "nikgam_switch_dec3" and name.startswith("s"):
             assert layer == "metal3"
-        elif cell == "nikgam_switch_xor" and name in ("a", "ab", "b", "bb"):
-            assert layer in ("metal2", "metal3")
+        elif cell == "nikgam_switch_xor":
+            assert layer == "metal3", name
         else:
             assert layer == "metal2", name
 
@@ -88,10 +88,13 @@ def test_lower_left_at_origin_and_no_upper_metal(drawn):
 def test_decoder_width_and_outputs():
     lines, pins = draw_switch_logic.decoder()
     width, height = draw_switch_logic.outline(lines)
-    assert width == pytest.approx(96.0, abs=1e-9)
+    pitch = draw_switch_logic.PITCH
+    assert width == pytest.approx(8 * pitch, abs=1e-9)
     for index in range(8):
-        assert pins[f"s{index}"] == ("metal3", pytest.approx(12.0 * index + 2.0), pytest.approx(height))
-        assert pins[f"s{index}b"] == ("metal3", pytest.approx(12.0 * index + 4.0), pytest.approx(height))
+        assert pins[f"s{index}"] == ("metal3", pytest.approx(pitch * index + draw_switch_logic.TRUE_X),
+                                     pytest.approx(height))
+        assert pins[f"s{index}b"] == ("metal3", pytest.approx(pitch * index + draw_switch_logic.COMPLEMENT_X),
+                                      pytest.approx(height))
 
 
 def test_decoder_metal3_only_output_stubs():
@@ -115,3 +118,13 @@ def test_decoder_gates_follow_the_address_bits():
                       if layer == "via1" and left <= x0 < left + draw_switch_logic.PITCH)
         names = {tracks[key] for x, y in vias for key in tracks if abs(y - key) < 1e-6}
         assert names == {"en"} | {f"x{bit}" if index >> bit & 1 else f"x{bit}b" for bit in range(3)}
+
+
+def test_xors_abut_without_joining_tracks():
+    lines, pins = draw_switch_logic.xor()
+    width, _ = draw_switch_logic.outline(lines)
+    for layer, (x0, _, x1, _) in paints(lines):
+        if layer == "metal2":
+            assert x0 >= 0.07 and x1 <= width - 0.07
+    # output stubs of metal3, 0.4 um wide, at least 0.3 um apart
+    assert abs(pins["x"][1] - pins["xb"][1]) >= 0.7 - 1e-9
