@@ -16,8 +16,9 @@ rd3 d3_drive d3 1k
 rd4 d4_drive d4 1k
 rd5 d5_drive d5 1k
 rtest test_en_drive test_en 1k
+rpd pd_drive pd 1k
 
-xdut d0 d1 d2 d3 d4 d5 test_en vhigh vlow out test vddl vdda 0 nikgam_channel
+xdut d0 d1 d2 d3 d4 d5 test_en pd vhigh vlow out test vddl vdda 0 nikgam_channel
 
 * data line and tester load
 cline out 0 30p

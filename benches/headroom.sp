@@ -11,8 +11,8 @@ rground ground vss 1
 * unity gain into the data line
 vinput source 0 1.5
 rinput source inp 1k
-xbias ibn ibp vdda vss nikgam_bias
-xbuffer inp out out ibn ibp vdda vss nikgam_buffer
+xbias ibn ibp 0 vdda vdda vss nikgam_bias
+xbuffer inp out out ibn ibp inp 0 vdda awake vdda vss nikgam_buffer
 cload out 0 30p
 
 .control

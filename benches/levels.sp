@@ -11,6 +11,7 @@ vd3 d3_drive 0 pulse(0 {vddl} {9*hold} {edge} {edge} {8*hold-edge} {16*hold})
 vd4 d4_drive 0 pulse(0 {vddl} {17*hold} {edge} {edge} {16*hold-edge} {32*hold})
 vd5 d5_drive 0 pulse(0 {vddl} {33*hold} {edge} {edge} {32*hold-edge} {64*hold})
 vtest test_en_drive 0 0
+vpd pd_drive 0 0
 
 .options klu
 .control

@@ -10,6 +10,7 @@ vd3 d3_drive 0 {vddl}
 vd4 d4_drive 0 0
 vd5 d5_drive 0 {vddl}
 vtest test_en_drive 0 dc 0
+vpd pd_drive 0 0
 * current into TEST for the resistance of the two on gates, zero during the noise run
 itest 0 test dc 0
 

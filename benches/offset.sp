@@ -15,8 +15,8 @@ vsense vdda vdda_buffer 0
 vinput source 0 pwl(0 0 1u 0 1.002u {vin})
 rinput source inp 1k
 
-xbias ibn ibp vdda vss nikgam_bias
-xbuffer inp out out ibn ibp vdda_buffer vss nikgam_buffer
+xbias ibn ibp 0 vdda vdda vss nikgam_bias
+xbuffer inp out out ibn ibp inp 0 vdda_buffer awake vdda_buffer vss nikgam_buffer
 cload out 0 30p
 
 .control

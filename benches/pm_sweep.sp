@@ -20,8 +20,8 @@ rground ground vss 1
 vinput source 0 0.3
 rinput source inp 76k
 
-xbias ibn ibp vdda vss nikgam_bias
-xbuffer inp inn out ibn ibp vdda vss nikgam_buffer
+xbias ibn ibp 0 vdda vdda vss nikgam_bias
+xbuffer inp inn out ibn ibp inp 0 vdda awake vdda vss nikgam_buffer
 cload out 0 {cload}
 
 * loop break between out and inn, closed at dc

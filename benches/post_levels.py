@@ -1,7 +1,7 @@
 """err_max_mv and step_min_mv: OUT at the end of each code's hold against the law at the pins.
 
 glitch_mv is the largest move of OUT against the direction of a code change within 1 us of it,
-and glitch_code the code changed to; no row reads them, the datasheet does.
+and glitch_code the code changed to; the row glitch reads glitch_mv.
 """
 
 import os

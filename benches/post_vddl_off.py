@@ -1,5 +1,6 @@
 """excess_ua, peak_ua and leak_ua: VHIGH current of the channel beyond that of a lone string, with VDDL at 0.
-out_t0_mv: abs(OUT - t0) over the last microsecond, t0 being the channel's VLOW pin."""
+out_t0_mv: abs(OUT - t0) over the last microsecond, t0 being the channel's VLOW pin.
+idd_ua: VDDA current over the last microsecond, the channel being powered down without VDDL."""
 
 import os
 
@@ -7,7 +8,7 @@ import numpy as np
 
 from spicedata import DataError, column, emit, main, mean_over, read_table
 
-LATCHES = [f"s{bit}" for bit in range(6)] + ["st"]
+LATCHES = [f"s{bit}" for bit in range(6)] + ["st", "spd"]
 START_LOW = 0.1
 START = 1e-6
 TAIL = 1e-6
@@ -44,6 +45,15 @@ def parked_output(table):
     return mean_over(time, offset, time[-1] - TAIL, time[-1])
 
 
+def supply_current(table):
+    """Mean VDDA current over the last microsecond."""
+    time = column(table, "time")
+    if time[-1] < START + TAIL:
+        raise DataError(f"run of {time[-1]:.3g} s is too short")
+    # a source's current reads negative while it delivers
+    return mean_over(time, -column(table, "i(vsupply)"), time[-1] - TAIL, time[-1])
+
+
 def measure(directory):
     table = read_table(os.path.join(directory, "vddl_off.txt"))
     start, peak, leak = excess_current(table)
@@ -51,6 +61,7 @@ def measure(directory):
     emit("peak_ua", 1e6 * peak)
     emit("leak_ua", 1e6 * leak)
     emit("out_t0_mv", 1e3 * abs(parked_output(table)))
+    emit("idd_ua", 1e6 * supply_current(table))
 
 
 if __name__ == "__main__":

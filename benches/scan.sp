@@ -12,6 +12,7 @@ vmode mode 0 pwl(0 0 4.25u 0 {4.25u+edge} {vddl})
 * display controller holding code 46 until the scan takes over
 vcode_high code_high 0 {vddl}
 vcode_low code_low 0 0
+vpd pd_drive 0 0
 
 * sequencer through d_cosim, vectors msb first
 aclock [clock reset mode code_high code_low code_high code_high code_high code_low]

@@ -11,6 +11,7 @@ vd3 d3_drive 0 pwl(0 0 10u 0 {10u+edge} {vddl} 20u {vddl} {20u+edge} 0)
 vd4 d4_drive 0 pwl(0 0 10u 0 {10u+edge} {vddl} 20u {vddl} {20u+edge} 0)
 vd5 d5_drive 0 pwl(0 0 10u 0 {10u+edge} {vddl} 20u {vddl} {20u+edge} 0)
 vtest test_en_drive 0 0
+vpd pd_drive 0 0
 
 .options klu
 .control

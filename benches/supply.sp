@@ -11,6 +11,7 @@ vd3 d3_drive 0 pwl(0 0 2u 0 {2u+edge} {vddl} 15u {vddl} {15u+edge} 0)
 vd4 d4_drive 0 pwl(0 0 2u 0 {2u+edge} {vddl} 15u {vddl} {15u+edge} 0)
 vd5 d5_drive 0 pwl(0 0 2u 0 {2u+edge} {vddl} 15u {vddl} {15u+edge} 0 28u 0 {28u+edge} {vddl})
 vtest test_en_drive 0 0
+vpd pd_drive 0 0
 
 .options klu
 .control

@@ -12,6 +12,7 @@ vd3 d3_drive 0 pwl(0 {vddl} {t1} {vddl} {t1+edge} 0 {t2} 0 {t2+edge} {vddl} {t4}
 vd4 d4_drive 0 pwl(0 0 {t3} 0 {t3+edge} {vddl} {t4} {vddl} {t4+edge} 0)
 vd5 d5_drive 0 pwl(0 {vddl} {t1} {vddl} {t1+edge} 0 {t2} 0 {t2+edge} {vddl} {t4} {vddl} {t4+edge} 0)
 vtest test_en_drive 0 pwl(0 0 5u 0 {5u+edge} {vddl})
+vpd pd_drive 0 0
 .ic v(test)=0
 
 .options klu

@@ -20,8 +20,9 @@ rd3 inputs_drive d3 1k
 rd4 inputs_drive d4 1k
 rd5 inputs_drive d5 1k
 rtest inputs_drive test_en 1k
+rpd inputs_drive pd 1k
 
-xdut d0 d1 d2 d3 d4 d5 test_en vhigh vlow out test vddl vdda 0 nikgam_channel
+xdut d0 d1 d2 d3 d4 d5 test_en pd vhigh vlow out test vddl vdda 0 nikgam_channel
 cline out 0 30p
 ctester test 0 100p
 
@@ -42,7 +43,7 @@ xlone lone_low lone1 lone2 lone3 lone4 lone5 lone6 lone7 lone8 lone9 lone10 lone
 .ic v(xdut.xiface.s0)=0 v(xdut.xiface.s0b)=0 v(xdut.xiface.s1)=0 v(xdut.xiface.s1b)=0
 + v(xdut.xiface.s2)=0 v(xdut.xiface.s2b)=0 v(xdut.xiface.s3)=0 v(xdut.xiface.s3b)=0
 + v(xdut.xiface.s4)=0 v(xdut.xiface.s4b)=0 v(xdut.xiface.s5)=0 v(xdut.xiface.s5b)=0
-+ v(xdut.xiface.st)=0 v(xdut.xiface.stb)=0
++ v(xdut.xiface.st)=0 v(xdut.xiface.stb)=0 v(xdut.xiface.spd)=0 v(xdut.xiface.spdb)=0
 
 * gear, because the trapezoidal rule rings in the source currents after the latches switch; KLU
 * halves the run against the default sparse solver with the same figures
@@ -51,13 +52,14 @@ xlone lone_low lone1 lone2 lone3 lone4 lone5 lone6 lone7 lone8 lone9 lone10 lone
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd_source) v(out) v(vlow) i(vhigh_source) i(vhigh_lone) v(xdut.xiface.s0) v(xdut.xiface.s0b) v(xdut.xiface.s1)
+save v(vdd_source) v(out) v(vlow) i(vhigh_source) i(vhigh_lone) i(vsupply) v(xdut.xiface.s0) v(xdut.xiface.s0b) v(xdut.xiface.s1)
 + v(xdut.xiface.s1b) v(xdut.xiface.s2) v(xdut.xiface.s2b) v(xdut.xiface.s3) v(xdut.xiface.s3b) v(xdut.xiface.s4)
 + v(xdut.xiface.s4b) v(xdut.xiface.s5) v(xdut.xiface.s5b) v(xdut.xiface.st) v(xdut.xiface.stb)
++ v(xdut.xiface.spd) v(xdut.xiface.spdb)
 tran 1n 5u 0 50n
-wrdata vddl_off.txt v(vdd_source) v(out) v(vlow) i(vhigh_source) i(vhigh_lone) v(xdut.xiface.s0) v(xdut.xiface.s0b)
+wrdata vddl_off.txt v(vdd_source) v(out) v(vlow) i(vhigh_source) i(vhigh_lone) i(vsupply) v(xdut.xiface.s0) v(xdut.xiface.s0b)
 + v(xdut.xiface.s1) v(xdut.xiface.s1b) v(xdut.xiface.s2) v(xdut.xiface.s2b) v(xdut.xiface.s3)
 + v(xdut.xiface.s3b) v(xdut.xiface.s4) v(xdut.xiface.s4b) v(xdut.xiface.s5) v(xdut.xiface.s5b)
-+ v(xdut.xiface.st) v(xdut.xiface.stb)
++ v(xdut.xiface.st) v(xdut.xiface.stb) v(xdut.xiface.spd) v(xdut.xiface.spdb)
 .endc
 .end

@@ -21,8 +21,9 @@ rd3 inputs_drive d3 1k
 rd4 inputs_drive d4 1k
 rd5 inputs_drive d5 1k
 rtest inputs_drive test_en 1k
+rpd inputs_drive pd 1k
 
-xdut d0 d1 d2 d3 d4 d5 test_en vhigh vlow out test vddl vdda 0 nikgam_channel
+xdut d0 d1 d2 d3 d4 d5 test_en pd vhigh vlow out test vddl vdda 0 nikgam_channel
 cline out 0 30p
 ctester test 0 100p
 

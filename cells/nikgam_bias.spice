@@ -1,4 +1,4 @@
-.subckt nikgam_bias ibn ibp vdda vss
+.subckt nikgam_bias ibn ibp pda pdna vdda vss
 
 * beta multiplier
 * 8 um channels hold every branch current within 2.5% over vdda 3.0 to 3.6 V
@@ -25,7 +25,15 @@ XM6 ibp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 
 XM7 sd nb pg vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long, so leakage through it at 85 C cannot hold sd low before the loop runs
 XM8 sd nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM9 pg sd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9 pg sd nsd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* In power-down pg sits at vdda and nb at vss, so xm7 holds sd high. The start-up is opened in series
+* with xm9 instead of clamping sd, which would fight xm7 with about 0.1 mA.
+XM10 nsd pdna vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* power-down
+* both diodes shorted, which turns off both outputs
+XMpn nb pda vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpp pg pdna vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads
 Cwire_nb nb vss 10f

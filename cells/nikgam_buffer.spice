@@ -1,4 +1,4 @@
-.subckt nikgam_buffer inp inn out ibn ibp vdda vss
+.subckt nikgam_buffer inp inn out ibn ibp t0 pda pdna awake vdda vss
 
 * bias references
 * Every pmos source on ibp runs at 0.075 uA per um of width at l=7, 0.16 V of vdsat at tt, as much
@@ -119,6 +119,66 @@ XCcn nzn out sky130_fd_pr__cap_mim_m3_1 w=46 l=46
 XCdp gp out sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 XCdn gn out sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
+* power-down
+* every mirror gate at its rail
+XPbp ibp pdna vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPcd ncp pdna vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbn ibn pda vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPsd nsw pda vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPmb nb pda vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The class-ab gates are clamped with the output gates, because the control between two clamped
+* gates draws 0.24 mA and overpowers the clamps.
+XPap vabp awake vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPan vabn hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* both output devices off and out tied to t0 while hold is high
+XPgp gp awake vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPgn gn hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPon out hold t0 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPop out awake t0 vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* wake
+* A fiftieth of the tail against half that current from ibn raises the flag once the pmos mirror
+* gates have come down, and until then four unit sinks help the bias pull ibp.
+XWp wf ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=3.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XWn wf ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XWr wf pda vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XWip flagb wf vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XWin flagb wf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XWfp flag flagb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWfn flag flagb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* Out is held at t0 with the output stage off until a copy of the pmos mirror current has charged
+* the capacitor, about 1 us after the mirror gates have come down, by when the references behind
+* them are up. Released earlier, the half-biased stage pulled out up to 0.3 V below t0. Reset by pd
+* alone, because a flag on the gate of either device here took the dc sweeps into gmin stepping.
+XWdp ready ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=7 ad=1.22 as=1.22 pd=8.98 ps=8.98
+XWdn ready pda vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XWdc ready vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* hold = not (pdna and ready)
+XWhp1 hold pdna vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWhp2 hold ready vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWhn1 hold pdna nh1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWhn2 nh1 ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWbp awake hold vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XWbn awake hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A few uA into nb while out is held, so the nmos mirror already sinks from gn when the class-ab
+* gates are let go. Without it gn rose ahead of nb and pulled out 30 to 60 mV below t0.
+XWq nq ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1.4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XWqs nb awake nq vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* boost = not (pda or flag)
+XWsp1 nw1 pda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XWsp2 boost flag nw1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XWsn1 boost pda vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XWsn2 boost flag vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* unit sinks, copies of xmbn
+XWu1 ibp boost nu1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWk1 nu1 ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWu2 ibp boost nu2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWk2 nu2 ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWu3 ibp boost nu3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWk3 nu3 ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWu4 ibp boost nu4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWk4 nu4 ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * estimated wire loads
 Cwire_inp inp vss 20f
 Cwire_inn inn vss 20f
@@ -148,5 +208,7 @@ Cwire_sp1 sp1 vss 5f
 Cwire_sn1 sn1 vss 5f
 Cwire_ibn ibn vss 20f
 Cwire_ibp ibp vss 20f
+Cwire_hold hold vss 10f
+Cwire_holdb awake vss 10f
 
 .ends nikgam_buffer

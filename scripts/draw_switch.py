@@ -353,14 +353,17 @@ def draw():
             script.vline("metal4", x, low, y + 0.2)
             script.via("metal2", "metal4", x, low)
 
-    # enable up through the clamp, the row decoder, the driver and the column decoder; the driver's
-    # output down onto the clamp
+    # enable up through the clamp, the row decoder and the driver, and cen beside it up to the column
+    # decoder; the driver's output down onto the clamp
     driver_in, driver_out = pin("inv", driver, "in"), pin("inv", driver, "out")
     enable = {"en": driver_in[0] + DRIVER_IN, "enb": driver_out[0] - DRIVER_OUT}
-    _, top = pin("dec3", column_decoder, "en")
-    south("en", enable["en"], top)
-    for y in (pin("dec3", row_decoder, "en")[1], driver_in[1], top):
+    enable["cen"] = snap((enable["en"] + enable["enb"]) / 2)
+    south("en", enable["en"], driver_in[1])
+    for y in (pin("dec3", row_decoder, "en")[1], driver_in[1]):
         script.via("metal2", "metal4", enable["en"], y)
+    _, top = pin("dec3", column_decoder, "en")
+    south("cen", enable["cen"], top)
+    script.via("metal2", "metal4", enable["cen"], top)
     script.via("metal2", "metal4", enable["enb"], driver_out[1])
     script.vline("metal4", enable["enb"], driver_out[1], bar(gate_row, "n"))
     for kind, net in gen_switch.CLAMP_GATES.items():

@@ -31,6 +31,18 @@ def labels(script):
     return found
 
 
+def metal4(script):
+    """Metal4 boxes of the top cell as (x0, y0, x1, y1)."""
+    found, box = [], None
+    for line in top_lines(script):
+        match = re.match(r"box values (\S+)um (\S+)um (\S+)um (\S+)um", line)
+        if match:
+            box = tuple(float(value) for value in match.groups())
+        if line == "paint metal4":
+            found.append(box)
+    return found
+
+
 def placements(script):
     """Placed instances as name: (cell, x, y)."""
     found, pending = {}, None
@@ -146,8 +158,37 @@ def test_area_within_budget(drawn):
 
 def test_address_and_enable_enter_at_the_south_edge(drawn):
     found, gate_row = labels(drawn[0]), drawn[3]
-    for name in [f"a{bit}" for bit in range(6)] + [f"a{bit}b" for bit in range(6)] + ["en"]:
+    for name in [f"a{bit}" for bit in range(6)] + [f"a{bit}b" for bit in range(6)] + ["en", "cen"]:
         assert found[name][1] == gate_row, name
+
+
+def test_column_enable_rises_clear_of_the_other_metal4(drawn):
+    script, gate_row = drawn[0], drawn[3]
+    found, placed, boxes = labels(script), placements(script), metal4(script)
+    _, _, south = placed["columns"]
+    en_y = south + draw_switch_logic.decoder()[1]["en"][2]
+
+    def lane(name):
+        x0, y0, x1, y1 = found[name]
+        return next(box for box in boxes if box[0] <= x0 and x1 <= box[2] and box[1] <= y0 and y1 <= box[3])
+
+    # cen from the south edge to the column decoder's en track, en no longer that far
+    cen = lane("cen")
+    assert cen[1] == pytest.approx(gate_row)
+    assert cen[3] >= en_y
+    assert lane("en")[3] < south
+
+    # only the landing pads on the lane; every other metal4 shape 0.3 um away
+    x = (cen[0] + cen[2]) / 2
+    pads = [box for box in boxes if (box[0] + box[2]) / 2 == pytest.approx(x)
+            and (box[1] + box[3]) / 2 == pytest.approx(en_y)]
+    assert pads
+    for other in boxes:
+        if other == cen or other in pads:
+            continue
+        for own in [cen] + pads:
+            gap = max(other[0] - own[2], own[0] - other[2], other[1] - own[3], own[1] - other[3])
+            assert gap >= 0.3 - 1e-9, other
 
 
 def test_every_port_of_the_schematic_is_labelled(drawn):

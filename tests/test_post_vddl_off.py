@@ -8,16 +8,17 @@ from spicedata import DataError
 VDD = 3.3
 STRING = 10e-6
 END = 5e-6
-NODES = [f"s{bit}" for bit in range(6)] + ["st"]
+NODES = [f"s{bit}" for bit in range(6)] + ["st", "spd"]
 
 
-def columns(excess, end=END, parked=lambda time: 0 * time):
+def columns(excess, end=END, parked=lambda time: 0 * time, supply=lambda time: 0.4e-6 + 0 * time):
     """VDDA up from the start, latch nodes released from 0; the channel draws excess(time) on top of the string
-    and OUT sits parked(time) above t0."""
+    and supply(time) from VDDA, and OUT sits parked(time) above t0."""
     time = np.concatenate([np.linspace(0, 100e-9, 1001), np.linspace(100e-9, end, 1000)[1:]])
     vlow = 0.3 + 1e-4 * time / end
     table = {"time": time, "v(vdd_source)": np.full_like(time, VDD), "v(vlow)": vlow, "v(out)": vlow + parked(time),
-             "i(vhigh_source)": -(STRING + excess(time)), "i(vhigh_lone)": np.full_like(time, -STRING)}
+             "i(vhigh_source)": -(STRING + excess(time)), "i(vhigh_lone)": np.full_like(time, -STRING),
+             "i(vsupply)": -supply(time)}
     rise = VDD * (1 - np.exp(-time / 2e-9))
     for node in NODES:
         table[f"v(xdut.xiface.{node})"] = rise
@@ -32,7 +33,7 @@ def run(tmp_path, capsys, table):
     for line in capsys.readouterr().out.splitlines():
         name, value = line.split(" = ")
         figures[name] = float(value)
-    assert set(figures) == {"excess_ua", "peak_ua", "leak_ua", "out_t0_mv"}
+    assert set(figures) == {"excess_ua", "peak_ua", "leak_ua", "out_t0_mv", "idd_ua"}
     return figures
 
 
@@ -80,7 +81,7 @@ def test_peak_in_either_order(tmp_path, capsys, early, late):
     assert run(tmp_path, capsys, columns(excess))["peak_ua"] == pytest.approx(0.4, rel=1e-3)
 
 
-@pytest.mark.parametrize("node", ["s3", "s3b", "st", "stb"])
+@pytest.mark.parametrize("node", ["s3", "s3b", "st", "stb", "spd", "spdb"])
 def test_latch_not_started_low_fails(tmp_path, capsys, node):
     table = columns(lambda time: 0 * time)
     table[f"v(xdut.xiface.{node})"] = np.full_like(table["time"], VDD)
@@ -140,3 +141,28 @@ def test_garbled_file_fails(tmp_path):
     (tmp_path / "vddl_off.txt").write_text(" time v(vdd_source) i(vhigh_source) i(vhigh_lone)\n 0 0 nan\n")
     with pytest.raises(DataError):
         post_vddl_off.measure(str(tmp_path))
+
+
+def test_supply_current_known(tmp_path, capsys):
+    # 50 uA while the channel powers down, 0.4 uA over the last microsecond
+    supply = lambda time: np.where(time < 1e-6, 50e-6, 0.4e-6)
+    assert run(tmp_path, capsys, columns(lambda time: 0 * time, supply=supply))["idd_ua"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_supply_current_from_last_microsecond(tmp_path, capsys):
+    # 2 uA until 1.5 us before the end, then 0.3 uA
+    supply = lambda time: np.where(time < END - 1.5e-6, 2e-6, 0.3e-6)
+    assert run(tmp_path, capsys, columns(lambda time: 0 * time, supply=supply))["idd_ua"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_supply_current_sign(tmp_path, capsys):
+    # a source delivering reads negative, so a channel drawing 0.5 uA reports +0.5
+    supply = lambda time: 0.5e-6 + 0 * time
+    assert run(tmp_path, capsys, columns(lambda time: 0 * time, supply=supply))["idd_ua"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_missing_supply_current_fails(tmp_path, capsys):
+    table = columns(lambda time: 0 * time)
+    del table["i(vsupply)"]
+    with pytest.raises(DataError):
+        run(tmp_path, capsys, table)

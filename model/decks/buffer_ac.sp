@@ -9,8 +9,8 @@ vsense vdda vdda_buffer 0
 vinput source 0 dc 1.5 ac 0
 rinput source inp 1k
 
-xbias ibn ibp vdda vss nikgam_bias
-xbuffer inp inn out ibn ibp vdda_buffer vss nikgam_buffer
+xbias ibn ibp 0 vdda vdda vss nikgam_bias
+xbuffer inp inn out ibn ibp inp 0 vdda_buffer awake vdda_buffer vss nikgam_buffer
 cload out 0 30p
 
 * loop break between out and inn, closed at dc

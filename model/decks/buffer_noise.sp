@@ -8,8 +8,8 @@ vsense vdda vdda_buffer 0
 
 vinput inp 0 dc 1.5 ac 1
 
-xbias ibn ibp vdda vss nikgam_bias
-xbuffer inp out out ibn ibp vdda_buffer vss nikgam_buffer
+xbias ibn ibp 0 vdda vdda vss nikgam_bias
+xbuffer inp out out ibn ibp inp 0 vdda_buffer awake vdda_buffer vss nikgam_buffer
 cload out 0 30p
 
 .control

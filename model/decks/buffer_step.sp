@@ -10,8 +10,8 @@ vsense vdda vdda_buffer 0
 vinput source 0 pwl(0 0.3 5u 0.3 5.002u 2.7 15u 2.7 15.002u 0.3)
 rinput source inp 1k
 
-xbias ibn ibp vdda vss nikgam_bias
-xbuffer inp out out ibn ibp vdda_buffer vss nikgam_buffer
+xbias ibn ibp 0 vdda vdda vss nikgam_bias
+xbuffer inp out out ibn ibp inp 0 vdda_buffer awake vdda_buffer vss nikgam_buffer
 cload out 0 30p
 
 .control

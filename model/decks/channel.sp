@@ -9,6 +9,7 @@ vd3 d3_drive 0 0
 vd4 d4_drive 0 0
 vd5 d5_drive 0 pwl(0 0 1u 0 {1u+edge} {vddl})
 vtest test_en_drive 0 0
+vpd pd_drive 0 0
 
 .options klu
 .control
