@@ -15,7 +15,9 @@ vtest test_en_drive 0 pwl(0 0 5u 0 {5u+edge} {vddl})
 vpd pd_drive 0 0
 .ic v(test)=0
 
-.options klu
+* gear, because the trapezoidal rule rang by 9 mV on the column selects and 0.5 mV on sel at
+* ss_cold from one time point to the next, and the read caught one phase of it
+.options method=gear klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -18,7 +18,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-dc vinput 0.3 2.7 5m
+* 10 mV steps, since every point goes through gmin stepping under the kit's HSPICE mode and
+* E(V) changes by a few microvolts between them
+dc vinput 0.3 2.7 10m
 let idd = i(vsense)
 wrdata buffer_dc.txt v(out) v(inp) idd
 .endc
