@@ -1,4 +1,5 @@
 """idd_ua: VDDA current in power-down, the mean over the last microsecond of each hold.
+ihigh_ua: VHIGH current over the same microsecond, the string's.
 out_t0_mv: abs(OUT - t0) as pd falls, t0 being the channel's VLOW pin.
 wake_mv: abs(OUT - its level before power-down) 20 us after pd falls.
 wake_us: time from pd falling until OUT stays within 2 mV of that level, up to 20 us.
@@ -52,13 +53,14 @@ def power_downs(table):
 
 
 def measure_hold(table, rise, fall):
-    """(VDDA current, abs(OUT - t0) at the end, abs(OUT - level) after the wake, wake time, dip below t0)."""
+    """(VDDA and VHIGH currents, abs(OUT - t0) at the end, abs(OUT - level) after the wake, wake time, dip below t0)."""
     time = column(table, "time")
     out = column(table, "v(out)")
     # a source's current reads negative while it delivers
     supply = -column(table, "i(vsupply)")
     level = value_at(time, out, rise)
     idd = mean_over(time, supply, fall - TAIL, fall)
+    high = mean_over(time, -column(table, "i(vhigh_source)"), fall - TAIL, fall)
     parked = abs(value_at(time, out, fall) - value_at(time, column(table, "v(vlow)"), fall))
     woken = abs(value_at(time, out, fall + WAKE) - level)
 
@@ -71,10 +73,10 @@ def measure_hold(table, rise, fall):
         last = outside[-1]
         wake = time[last] + (time[last + 1] - time[last]) * error[last] / (error[last] - error[last + 1]) - fall
     dip = np.max(column(table, "v(vlow)")[window] - out[window])
-    return idd, parked, woken, min(wake, WAKE), max(0.0, float(dip))
+    return idd, high, parked, woken, min(wake, WAKE), max(0.0, float(dip))
 
 
-FIGURES = (("idd", "ua", 1e6), ("out_t0", "mv", 1e3), ("wake", "mv", 1e3), ("wake", "us", 1e6), ("dip", "mv", 1e3))
+FIGURES = (("idd", "ua", 1e6), ("ihigh", "ua", 1e6), ("out_t0", "mv", 1e3), ("wake", "mv", 1e3), ("wake", "us", 1e6), ("dip", "mv", 1e3))
 
 
 def measure(directory):

@@ -20,8 +20,9 @@ vpd pd_drive 0 pwl(0 0 15u 0 {15u+edge} {vddl} 35u {vddl} {35u+edge} 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vlow) v(pd) v(vddl) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vsupply)
+save v(out) v(vlow) v(pd) v(vddl) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vsupply) i(vhigh_source)
 tran 100n 112u
 wrdata powerdown.txt v(out) v(vlow) v(pd) v(vddl) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vsupply)
++ i(vhigh_source)
 .endc
 .end

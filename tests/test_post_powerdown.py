@@ -10,10 +10,11 @@ LEVELS = {63: 2.7, 40: 1.18}
 SPANS = ((63, 15e-6, 35e-6), (40, 70e-6, 90e-6))
 END = 112e-6
 RUNNING = 80e-6
+STRING = 10e-6
 
 
 def columns(idd=(0.4e-6, 0.4e-6), parked=(0.0, 0.0), error=(0.0, 0.0), tau=(1e-6, 1e-6), dip=(0.0, 0.0),
-            spans=SPANS, end=END):
+            spans=SPANS, end=END, high=(STRING, STRING)):
     """Codes 63 and 40, each powered down over its span: VDDA draws idd, OUT decays onto t0 + parked and comes
     back after pd falls to its level + error with the time constant tau, dipping dip below t0 first."""
     time = np.unique(np.concatenate([np.linspace(0, end, 11201)] +
@@ -21,19 +22,21 @@ def columns(idd=(0.4e-6, 0.4e-6), parked=(0.0, 0.0), error=(0.0, 0.0), tau=(1e-6
     code = np.where(time < 55e-6, 63, 40)
     out = np.array([LEVELS[value] for value in code])
     supply = np.full_like(time, RUNNING)
+    string = np.full_like(time, STRING)
     pd = np.zeros_like(time)
     for index, (value, rise, fall) in enumerate(spans):
         # pd crosses VDDL/2 at rise and fall, and the channel follows 1 ns later
         pd += VDDL * np.clip((time - rise) / 2e-9 + 0.5, 0, 1) * np.clip((fall - time) / 2e-9 + 0.5, 0, 1)
         held = (time >= rise + 1e-9) & (time < fall + 1e-9)
         supply[held] = idd[index]
+        string[held] = high[index]
         out[held] = T0 + parked[index] + (LEVELS[value] - T0) * np.exp(-(time[held] - rise) / 0.1e-6)
         after = (time >= fall + 1e-9) & (time < fall + 30e-6)
         since = time[after] - fall - 1e-9
         wake = T0 + parked[index] + (LEVELS[value] + error[index] - T0 - parked[index]) * (1 - np.exp(-since / tau[index]))
         out[after] = wake - dip[index] * np.exp(-since / 0.5e-6)
     table = {"time": time, "v(out)": out, "v(vlow)": np.full_like(time, T0), "v(pd)": pd,
-             "v(vddl)": np.full_like(time, VDDL), "i(vsupply)": -supply}
+             "v(vddl)": np.full_like(time, VDDL), "i(vsupply)": -supply, "i(vhigh_source)": -string}
     for bit, wave in enumerate(bits_for(code)):
         table[f"v(d{bit})"] = wave
     return table
@@ -129,3 +132,21 @@ def test_code_change_in_power_down_fails(tmp_path, capsys):
 def test_run_ending_before_the_wake_read_fails(tmp_path, capsys):
     with pytest.raises(DataError):
         run(tmp_path, capsys, columns(end=105e-6))
+
+
+def test_string_current_known(tmp_path, capsys):
+    result = run(tmp_path, capsys, columns(high=(9e-6, 11e-6)))
+    assert result["ihigh_code63_ua"] == pytest.approx(9, rel=1e-3)
+    assert result["ihigh_code40_ua"] == pytest.approx(11, rel=1e-3)
+    assert result["ihigh_ua"] == pytest.approx(11, rel=1e-3)
+
+
+def test_string_current_worst_in_the_other_order(tmp_path, capsys):
+    assert run(tmp_path, capsys, columns(high=(11e-6, 9e-6)))["ihigh_ua"] == pytest.approx(11, rel=1e-3)
+
+
+def test_missing_string_current_fails(tmp_path, capsys):
+    table = columns()
+    del table["i(vhigh_source)"]
+    with pytest.raises(DataError):
+        run(tmp_path, capsys, table)
