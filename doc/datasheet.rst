@@ -41,6 +41,10 @@ Pins
      - input
      - VDDL logic
      - connects the selected tap to TEST
+   * - pd
+     - input
+     - VDDL logic
+     - powers the channel down and ties OUT to the string's code-0 tap
    * - out
      - output
      - 0.3 to 2.7 V
@@ -85,10 +89,14 @@ While test_en is high, a transmission gate joins the buffer input node to TEST a
 the tap itself, unbuffered, so a tester sees string and switch faults directly. TEST must be
 loaded only by the tester, because its 100 pF is charged through the string's own resistance.
 While VDDL is below about 1 V, a VDDL-present detector holds every row and column select and the
-test gate off, so an unpowered logic supply cannot join VLOW to VHIGH through the switch array.
-A small transmission gate in the switch array then holds the buffer input at the array's own
-code-0 tap, so OUT sits at VLOW, the darkest level, instead of a grey that drifts with leakage
-(row vddl_off_out).
+test gate off, so an unpowered logic supply cannot join VLOW to VHIGH through the switch array,
+and powers the channel down as pd does. OUT then sits at VLOW, the darkest level, instead of a
+grey that drifts with leakage (rows vddl_off_out and vddl_off_current).
+
+After every change of d5:d3 the column gates stay off for about 0.3 us while the tap gates of the
+new row are already on. In that time the column lines give the charge they carried from the old
+row to the new row's taps and the string recovers, before the selected line is joined to the
+buffer input.
 
 Electrical characteristics
 --------------------------
@@ -97,7 +105,7 @@ Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 
 high resistors and capacitors) and ff_hot (3.6 V, 85 C, low resistors and capacitors), or over
 30 fixed-seed mismatch samples at tt where the row says so. All come from one clean-clone run of
 ``signoff run`` on signoff/nikgam.toml, signoff/string.toml and signoff/switch.toml and
-``make records``, the steps of the project's CI (``.ci/run`` with an empty HOME), at commit 94c50cb
+``make records``, the steps of the project's CI (``.ci/run`` with an empty HOME), at commit eb9aa1c
 on 2026-12-25, whose verdict was SIGNOFF PASS for all three configurations. "Extracted" means that the string and the switch
 array were simulated from their drawn layouts with their wiring capacitance, and the other
 blocks from their schematics.
@@ -115,31 +123,31 @@ blocks from their schematics.
    * - levels_tt
      - largest abs(OUT - law), 64 codes
      - 15 mV max
-     - 1.739 mV
+     - 1.735 mV
      - tt
      - transistors, extracted string and switch array
    * - levels
      - the same at every corner
      - 15 mV max
-     - 1.757 mV
+     - 1.753 mV
      - ss_cold
      - transistors, extracted string and switch array
    * - levels_mismatch
      - the same in 30 mismatch samples
      - 15 mV max
-     - 5.609 mV
-     - tt, sample 7
+     - 5.044 mV
+     - tt, sample 10
      - transistors, extracted string and switch array
    * - monotonic
      - smallest step between adjacent codes
      - 0 mV min
      - 1.498 mV
-     - ss_cold
+     - tt
      - transistors, extracted string and switch array
    * - monotonic_mismatch
      - the same in 30 mismatch samples
      - 0 mV min
-     - 1.477 mV
+     - 1.479 mV
      - tt, sample 7
      - transistors, extracted string and switch array
    * - tap_table
@@ -163,7 +171,7 @@ blocks from their schematics.
    * - offset
      - buffer OUT - IN, mean +/- 3 sigma of 30
      - +/-7 mV
-     - 5.702 mV
+     - -4.886 mV
      - tt, 0.5 V
      - schematic buffer and bias
    * - systematic_offset
@@ -181,13 +189,13 @@ blocks from their schematics.
    * - phase_margin_handover
      - input swept in 25 mV steps, 76 kohm source
      - 55 deg min
-     - 64.1 deg
+     - 64.2 deg
      - ff_hot, 30 pF
      - schematic buffer and bias
    * - phase_margin_sweep
      - the same sweep
      - 60 deg min
-     - 64.1 deg
+     - 64.2 deg
      - ff_hot, 30 pF
      - schematic buffer and bias
    * - headroom
@@ -199,20 +207,20 @@ blocks from their schematics.
    * - settle_rise
      - code 0 to 63 into 30 pF, 2 mV band
      - 5 us max
-     - 3.74 us
+     - 4.08 us
      - ss_cold
      - transistors, extracted string and switch array
    * - settle_fall
      - code 63 to 0 into 30 pF, 2 mV band
      - 5 us max
-     - 4.08 us
+     - 4.44 us
      - ss_cold
      - transistors, extracted string and switch array
    * - rise_reversal
      - move against the rise once under way
      - 5 mV max
-     - 0 mV
-     - every corner
+     - 0.61 mV
+     - ss_cold
      - transistors, extracted string and switch array
    * - fall_reversal
      - move against the fall once under way
@@ -220,11 +228,17 @@ blocks from their schematics.
      - 0 mV
      - every corner
      - transistors, extracted string and switch array
+   * - glitch
+     - largest wrong-way move of OUT after a single-code step
+     - 10 mV max
+     - 1.13 mV
+     - ff_hot, code 32
+     - transistors, extracted string and switch array
    * - test_pin
      - abs(TEST - unloaded tap) 100 us after the strobe
      - 1 mV max
-     - 0.0088 mV
-     - ss_cold
+     - 0.0070 mV
+     - ff_hot
      - transistors, extracted string and switch array
    * - scan
      - abs(TEST - unloaded tap) at the reads of a clocked scan
@@ -241,19 +255,43 @@ blocks from their schematics.
    * - supply_current
      - VDDA current, string excluded
      - 220 uA max
-     - 83.0 uA
+     - 83.2 uA
      - tt
      - transistors, extracted string and switch array
    * - supply_classab
      - largest VDDA current of codes 0, 32 and 63
      - 85 uA max
-     - 83.0 uA
+     - 83.2 uA
      - tt, code 63
+     - transistors, extracted string and switch array
+   * - powerdown_current
+     - VDDA current in power-down, codes 63 and 40, VDDL detector included
+     - 1 uA max
+     - 0.481 uA
+     - ff_hot
+     - transistors, extracted string and switch array
+   * - powerdown_out
+     - abs(OUT - t0) as pd falls
+     - 5 mV max
+     - 0.00044 mV
+     - ff_hot
+     - transistors, extracted string and switch array
+   * - powerdown_wake
+     - abs(OUT - its level) 20 us after pd falls
+     - 2 mV max
+     - 0.00058 mV
+     - ff_hot
+     - transistors, extracted string and switch array
+   * - powerdown_dip
+     - OUT below t0 in the 20 us after pd falls
+     - 50 mV max
+     - 25.4 mV
+     - ss_cold, code 40
      - transistors, extracted string and switch array
    * - startup
      - VDDA up to bias within 5 %
      - 10 us max
-     - 0.169 us
+     - 0.186 us
      - ss_cold
      - schematic bias and buffer
    * - startup_current
@@ -265,19 +303,25 @@ blocks from their schematics.
    * - vddl_off
      - excess VHIGH current with VDDL at 0
      - 0.5 uA max
-     - 1.0e-5 uA
-     - ss_cold
+     - 0.0014 uA
+     - ff_hot
      - transistors, extracted string and switch array
    * - vddl_off_out
      - abs(OUT - VLOW) with VDDL at 0
      - 5 mV max
-     - 0.124 mV
+     - 0.00013 mV
+     - ff_hot
+     - transistors, extracted string and switch array
+   * - vddl_off_current
+     - VDDA current with VDDL at 0
+     - 1 uA max
+     - 0.010 uA
      - ff_hot
      - transistors, extracted string and switch array
    * - model_agreement
      - abs(model - transistors) at code 32
      - 3 mV max
-     - 0.0164 mV
+     - 0.0210 mV
      - ss_cold
      - model against transistors, extracted string and switch array
    * - noise (stretch)
@@ -317,8 +361,9 @@ blocks from their schematics.
      - slow and fast
      - routed sequencer, OpenROAD
 
-The rows vddl_off_out, scan_out, phase_margin_handover, phase_margin_sweep, headroom,
-systematic_offset, supply_classab, rise_reversal, fall_reversal and vddl_off are the project's
+The rows vddl_off_out, vddl_off_current, scan_out, phase_margin_handover, phase_margin_sweep,
+headroom, systematic_offset, supply_classab, rise_reversal, fall_reversal, glitch,
+powerdown_current, powerdown_out, powerdown_wake, powerdown_dip and vddl_off are the project's
 own. The stability rows drive the buffer through 76 kohm, the largest resistance that sel sees
 in the channel (tap plus tap and column gates at ss_cold, rounded up). The settle bench also
 prints the largest excursion beyond the final level, under 0.001 mV on both edges at every
@@ -347,9 +392,9 @@ extracted string and switch array for the channel benches).
    * - output pair quiescent current, 0.3 / 1.2 / 2.7 V in
      - 15.2 / 16.1 / 16.6 uA
      - 12.8 / 14.0 / 15.1 uA
-     - 23.1 / 24.0 / 23.7 uA
+     - 23.1 / 23.9 / 23.7 uA
    * - VDDA current, string excluded, codes 0 / 32 / 63
-     - 68.6 / 69.1 / 83.0 uA
+     - 68.8 / 69.2 / 83.2 uA
      -
      -
    * - crossover and phase margin, 1.5 V into 30 pF
@@ -401,20 +446,84 @@ No row judges it. Its figures below were made by ``make records`` in the run nam
      - 11.3 uA
 
 VDDL can come up in either order with VDDA, because the VDDL-present detector keeps the switch
-array off until VDDL passes about 1 V (row vddl_off).
+array off and the channel powered down until VDDL passes about 1 V (rows vddl_off and
+vddl_off_current).
+
+Power-down
+----------
+
+pd high powers the channel down. The interface ORs it with the VDDL detector, so a channel whose
+VDDL is absent is powered down too. In power-down the beta multiplier is held off with its
+start-up path opened, every mirror gate of the buffer sits at its rail, both output devices and
+the test gate are off, and a transmission gate ties OUT to the switch array's code-0 tap t0,
+which is VLOW in the channel, so the data line rests at the darkest level. The string still draws
+its current from VHIGH to VLOW, and TEST floats, so a scan needs pd low.
+
+When pd falls the beta multiplier restarts through its start-up, and four unit sinks help it
+pull the buffer's pmos mirror gates down until a fiftieth of the tail current reaches half its
+value. OUT stays on t0 with the output stage off, and the buffer input stays on t0, until a copy
+of the pmos mirror current has charged a 0.2 pF capacitor, about 1 us later at tt. OUT then moves
+to its level as after a code change, and may first fall a little below t0 while the class-AB
+control comes up (the dip below).
+
+The powerdown bench holds the channel at code 63 and at code 40, below the tail handover, with
+30 pF on OUT, raises pd for 20 us and lowers it. The figures come from the run named above
+(transistors, extracted string and switch array). The wake time is the time from pd falling
+until OUT stays within 2 mV of its level before power-down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - powerdown
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VDDA current in power-down, VDDL detector included
+     - 0.392 uA
+     - 0.310 uA
+     - 0.481 uA
+   * - VDDA current with VDDL at 0 (vddl_off)
+     - 0.0015 uA
+     - 0.0013 uA
+     - 0.010 uA
+   * - VHIGH current in power-down, the string's
+     - 10.0 uA
+     - 9.0 uA
+     - 11.3 uA
+   * - abs(OUT - t0) as pd falls
+     - 0.00032 mV
+     - 0.00019 mV
+     - 0.00044 mV
+   * - wake time, code 63
+     - 3.30 us
+     - 5.48 us
+     - 2.03 us
+   * - wake time, code 40
+     - 2.14 us
+     - 3.52 us
+     - 1.23 us
+   * - abs(OUT - level) 20 us after pd falls
+     - 0.00007 mV
+     - 0.00002 mV
+     - 0.00058 mV
+   * - OUT below t0 during the wake, code 63 / code 40
+     - 1.9 / 7.4 mV
+     - 12.4 / 25.4 mV
+     - 3.4 / 2.8 mV
 
 Full-scale steps
 ----------------
 
-On a full-scale fall the buffer first moves OUT briefly upward, by 4.6 mV at ss_cold, 5.3 mV at
-tt and 8.7 mV at ff_hot, within about 25 ns of the code edge, while the pmos input pair turns
-on and draws its channel charge from the folding stage. OUT then slews down at the tail current
-over the miller capacitors, about 0.75 V/us at ss_cold, with no reversal during the ramp and no
-excursion beyond the final level. The rising step slews at about 0.81 V/us at ss_cold and does
-not move back once under way. The settle bench prints these moves as rise_kick_mv,
-fall_kick_mv, rise_reversal_mv and fall_reversal_mv, and the rows rise_reversal and
-fall_reversal hold the last two at 5 mV. The figures come from the run named above
-(transistors, extracted string and switch array).
+A full-scale step changes rows, so the column gates stay off for about 0.3 us before the buffer
+input moves. OUT then slews at the tail current over the miller capacitors, about 0.81 V/us up
+and 0.75 V/us down at ss_cold, with no excursion beyond the final level. Within 25 ns of the code
+edge OUT moves against the step by at most 0.14 mV, and once under way the rise reverses by at
+most 0.61 mV (ss_cold) and the fall not at all. The settle bench prints these moves as
+rise_kick_mv, fall_kick_mv, rise_reversal_mv and fall_reversal_mv, and the rows rise_reversal and
+fall_reversal hold the last two at 5 mV. Before the column hold the full-scale fall moved OUT up
+by 4.6 to 8.7 mV while the pmos input pair turned on (run of commit 94c50cb). The figures come
+from the run named above (transistors, extracted string and switch array).
 
 .. list-table::
    :header-rows: 1
@@ -425,24 +534,24 @@ fall_reversal hold the last two at 5 mV. The figures come from the run named abo
      - ss_cold
      - ff_hot
    * - code 0 to 63, settling to 2 mV
-     - 2.38 us
-     - 3.74 us
-     - 1.50 us
-   * - code 63 to 0, settling to 2 mV
-     - 2.54 us
+     - 2.64 us
      - 4.08 us
-     - 1.58 us
+     - 1.72 us
+   * - code 63 to 0, settling to 2 mV
+     - 2.83 us
+     - 4.44 us
+     - 1.80 us
    * - code 0 to 63, wrong-way move at the start
-     - 0.12 mV
-     - 0.10 mV
-     - 0.15 mV
+     - 0.079 mV
+     - 0.052 mV
+     - 0.11 mV
    * - code 63 to 0, wrong-way move at the start
-     - 5.3 mV
-     - 4.6 mV
-     - 8.7 mV
+     - 0.14 mV
+     - 0.14 mV
+     - 0.13 mV
    * - code 0 to 63, largest reversal
      - 0 mV
-     - 0 mV
+     - 0.61 mV
      - 0 mV
    * - code 63 to 0, largest reversal
      - 0 mV
@@ -452,17 +561,15 @@ fall_reversal hold the last two at 5 mV. The figures come from the run named abo
 Code-change glitch
 ------------------
 
-A code change that crosses a row, or changes d3 and so the column inversion, can select a
-distant tap for a few nanoseconds while the decoders settle. OUT then moves briefly against the
-direction of the step before it settles. The levels bench prints the largest such move over its
-63 single-code steps upward (glitch_mv, at the code stepped to): 23.3 mV at code 32 at tt,
-7.5 mV at code 40 at ss_cold and 11.7 mV at code 40 at ff_hot in the run named above
-(transistors, extracted string and switch array).
-
-The step from 31 to 32 changes every bit, and the step from 39 to 40 changes d3:d0 together, so
-both move to the next row while the column inversion flips. Every such excursion is inside the
-5 us settling window that the settle rows hold, so a panel that samples the data line at the end
-of its line time does not see it.
+A code change that crosses a row joins the new row's taps to column lines that still carry the
+old row's levels. With the selected line joined to the buffer input at once, that charge pulled
+the taps, and with them OUT, against the direction of the step: 23.3 mV at code 32 at tt in the
+run of commit 94c50cb. The column gates now stay off for about 0.3 us after a change of d5:d3,
+so the charge settles on the taps before the buffer sees them. The levels bench prints the
+largest wrong-way move of OUT over its 63 single-code steps upward (glitch_mv, at the code
+stepped to), and the row glitch holds it to 10 mV at every corner: 0.28 mV at tt, 0.076 mV at ss_cold and 1.13 mV at ff_hot, each at code 32, in the run
+named above (transistors, extracted string and switch array). The hold adds up to 0.3 us to a
+change across rows, which the settle rows include.
 
 Test mode
 ---------
@@ -520,10 +627,11 @@ falls. At 1 MHz a scan takes 8,192 clocks, 8.2 ms.
 Test procedure
 ~~~~~~~~~~~~~~
 
-1. Power VDDA first, then VHIGH and VLOW. Hold VDDL at 0 and rst_n high.
-2. With VDDL at 0 and test_mode low, measure the VHIGH current and OUT. Then raise VDDL, apply a
-   mid-scale code (32) through code_in and, once it has settled, measure the VHIGH and VDDA
-   currents.
+1. Power VDDA first, then VHIGH and VLOW. Hold VDDL at 0, rst_n high and pd low.
+2. With VDDL at 0 and test_mode low, measure the VHIGH and VDDA currents and OUT. Then raise
+   VDDL, apply a mid-scale code (32) through code_in and, once it has settled, measure the VHIGH
+   and VDDA currents. Raise pd for 20 us, measure the VDDA current and OUT, and lower pd again.
+   pd stays low from here on, because TEST floats in power-down.
 3. Load TEST with the tester's input and no more than 100 pF, and OUT with no more than 30 pF.
    Measure VLOW and VHIGH at the pins.
 4. Raise test_mode and run clk at 1.1 MHz at most (1 MHz nominal). Count the rising edges of
@@ -560,8 +668,16 @@ law at the VLOW and VHIGH pins measured in step 3.
        array and draws about 0.1 mA per column (row vddl_off)
    * - OUT with VDDL at 0
      - VLOW +/- 5 mV
-     - the switch array parks the buffer input on its code-0 tap while en is low
-       (row vddl_off_out)
+     - a channel without VDDL is powered down with OUT tied to the code-0 tap (row vddl_off_out)
+   * - VDDA current with VDDL at 0
+     - 1 uA max
+     - the same power-down (row vddl_off_current)
+   * - VDDA current with pd high
+     - 1 uA max
+     - row powerdown_current, the VDDL detector's 0.4 uA included
+   * - OUT with pd high
+     - VLOW +/- 5 mV
+     - row powerdown_out
 
 The order of the scan is what exposes an open tap switch. With one switch open, the buffer input
 and TEST float and keep the level of the previous code. In the scan order the previous code is
@@ -674,14 +790,14 @@ runs with the extracted string and switch array and the schematic buffer and bia
      - 2.03 / 3.71
    * - C_sw,32 + C_in
      - pF
-     - 1.83
-     - 1.89
-     - 1.72
+     - 1.84
+     - 1.90
+     - 1.73
    * - tau_32 / largest tau
      - ns
-     - 80.1 / 137.9
-     - 91.9 / 151.0
-     - 66.9 / 122.5
+     - 80.8 / 138.9
+     - 92.6 / 152.2
+     - 67.5 / 123.4
    * - E(V) over 0.3 to 2.7 V
      - mV
      - -0.051 to -0.017
@@ -706,11 +822,11 @@ runs with the extracted string and switch array and the schematic buffer and bia
      - MHz
      - 1.237
      - 0.992
-     - 1.931
+     - 1.932
    * - p_2
      - MHz
      - 7.7
-     - 24.6
+     - 24.5
      - 6.2
    * - SR+ / SR-, median slope from 20 to 80 % of the step
      - V/us
@@ -719,24 +835,24 @@ runs with the extracted string and switch array and the schematic buffer and bia
      - 2.36 / 2.35
    * - output noise at code 46
      - uV rms
-     - 55.9
+     - 55.8
      - 50.9
      - 55.5
    * - worst level error, model
      - mV
      - 1.735
      - 1.750
-     - 1.661
+     - 1.660
    * - code 32, model / transistors
      - V
      - 0.84051 / 0.84051
-     - 0.84046 / 0.84048
-     - 0.84051 / 0.84052
+     - 0.84046 / 0.84044
+     - 0.84051 / 0.84051
    * - abs(model - transistors), code 32
      - mV
-     - 0.0092
-     - 0.0164
-     - 0.0087
+     - 0.0036
+     - 0.0210
+     - 0.0050
 
 The tap's noise at code 46 reads 4kT R_th to within 0.001 % at every corner, so the string adds
 only thermal noise. The loop-gain figures are for 30 pF on OUT.
@@ -748,7 +864,7 @@ The figures are drawn by ``make plots`` (scripts/plot_datasheet.py and scripts/p
 from the run folders of the last ``signoff run signoff/nikgam.toml`` and from the built layout.
 The script refuses a run whose inputs differ from the checkout, and each figure names the run
 and commit below its axes. The figures here were drawn by ``make plots`` in the clean clone of
-commit 94c50cb from the run named above.
+commit eb9aa1c from the run named above.
 
 .. figure:: levels.png
 
@@ -773,12 +889,12 @@ commit 94c50cb from the run named above.
 .. figure:: string_layout.png
 
    The drawn string, 103.5 x 270.8 um, in eight bands inside its ring of dummy units and its
-   substrate tap ring, built by ``make layout`` at commit 94c50cb.
+   substrate tap ring, built by ``make layout`` at commit eb9aa1c.
 
 .. figure:: switch_layout.png
 
    The string and the switch array side by side, the array's west edge facing the string's
-   east edge with the tap ports at the same heights (drawn 12 um apart here), with the
-   bounding-box area of each block, built by ``make layout`` at commit 94c50cb. Each row of
-   eight tap gates sits at the height of its band; the column gates, the two decoders and the
-   XORs lie under the array.
+   east edge with the tap ports at the same heights (drawn 12 um apart here), with the bounding-box
+   area of each block, built by ``make layout`` at commit eb9aa1c. Each row of eight tap gates
+   sits at the height of its band; the row decoder lies above row 3, the XORs and the column
+   decoder above row 5, and the column gates at the south end.

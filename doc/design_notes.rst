@@ -335,6 +335,94 @@ sel floating while en is low
    with and without it, and settle_rise and settle_fall read 1.8804 and 2.0335 us with it
    against 1.8807 and 2.0335 us without it (commit e277811).
 
+Code-change glitch
+------------------
+
+The glitch came from the column lines, not from the decoders
+   The levels bench read a wrong-way move of 23.3 mV at code 32 at tt (commit 94c50cb). A scratch
+   deck that held code 31 and stepped to 32, with sel, the level-shifter outputs and every row
+   and column select saved, showed the decoders settled within 5 ns with sel moved by under
+   5 mV. Once row 4 was on, sel fell 50 mV below its old level over the next 40 ns and OUT
+   22 mV over 160 ns. Each column line still carried its tap of row 3 (0.59 to 0.80 V) when the tap gates of row 4
+   (0.84 to 1.15 V) joined it, so the seven lines that sel does not use pulled the new row's taps,
+   and through the string the selected tap, down while sel was already connected. A column make
+   delayed by 150 ns, tried as a behavioural gate on the schematic array, cut the move at tt
+   from 45.8 to 1.3 mV; 50 ns left 26 mV. The physical column does not change at a fold, so only
+   a hold that follows the row change can help.
+
+Column hold after a row change
+   The interface holds the column decoder's enable cen low for about 0.3 us after any change of
+   d5:d3, and the switch array takes cen on a pin of its own. The output inverters of the three
+   row-bit shifters fall slowly (nfet 0.42/4), so during a row change both rows are on for a few
+   nanoseconds, the column XORs read a3 and a3b both high and turn every column off, and the
+   detector (an AOI of a and ab of each row bit) empties the hold capacitor before the new row's
+   taps reach sel. The hold is a 0.13 pF MIM capacitor charged through two 0.42/20 pfets. The
+   levels bench now reads 0.26, 0.08 and 1.13 mV at tt, ss_cold and ff_hot (row glitch, 10 mV),
+   and the full-scale settling at ss_cold grows from 3.74 and 4.08 us to 4.08 and 4.44 us
+   (``signoff sim signoff/nikgam.toml levels settle --corner CORNER --samples 0`` on the tree of
+   commit c6ac430, extracted string and switch array).
+   At the process crossings of fast nfets with slow pfets and of slow nfets with fast pfets, at
+   3.3 V and 27 C (a scratch copy of signoff/nikgam.toml with the two corners added, on the tree
+   of commit eb9aa1c), it reads 0.12 and 1.04 mV, where the first crossing read 97.8 mV before.
+
+Test pin read on a ringing sel
+   In the clean-clone .ci/run of commit c6ac430 the row test_pin read 0.238 mV at ss_cold,
+   against 0.0088 mV before the switch array was compacted and given its column hold. The
+   column selects alternated between 3.009 and 2.991 V and sel by 0.5 mV from one time point
+   to the next for the whole hold under the trapezoidal rule, and the read at 100 us caught one
+   phase. The same deck with gear integration reads 0.0013 mV (52 s of CPU against 45 s), and
+   the testmode deck now uses gear, as vddl_off and powerdown do.
+
+Power-down
+----------
+
+A floating class-AB gate held the channel on
+   The first power-down bench read 47 uA in power-down at tt. vabp floated at its running
+   level, so xmap passed about 50 uA from the clamp on gp to the clamp on gn, decaying over
+   tens of microseconds. The class-AB gates vabp and vabn are now clamped too, and the bench
+   reads 0.39 uA at tt, of which 0.388 uA is the VDDL detector's pull-up stack.
+
+Supply current ringing
+   With the trapezoidal rule the VDDA current of the powered-down channel alternated by
+   +-10 uA between time points, and the mean over the last microsecond read anything from 0.2
+   to 0.55 uA. The deck uses gear integration, as vddl_off does.
+
+The wake pulled OUT below t0
+   Released at the tail flag, the output stage pulled OUT 155 mV below t0 at tt and 263 mV at
+   ss_cold (printed as dip_mv). vabn came up in 0.1 us, before the mirror gate nb, whose
+   2.6 pF took 0.2 us more, so the control's nfet pushed gn up with nothing yet sinking it.
+   The attempts, each on the three corners of the powerdown bench on a scratch copy:
+
+   * class-AB gates clamped with the output gates and released at the flag through a 0.2 to
+     0.45 pF capacitor on each: 0.2 to 20 mV, with no order from one capacitor size to the next;
+   * class-AB gates left free while the output gates were clamped: the control then carried
+     0.24 mA between the two clamps and overpowered them (gn at 0.58 V, gp at 1.86 V), and the
+     dip reached 138 mV at ss_cold;
+   * output gates left free during the wake, with only OUT's gate closed: 160 to 310 mV;
+   * release once a copy of the nmos mirror current reached half its value: at code 63 the
+     mirror current falls below half while the first stage slews, so the release came and went
+     and put sel back on t0 every 3 to 4 us; latched, it gave two dc solutions, and a channel at
+     code 63 at ss_cold started held.
+
+   Now sel sits on t0 (the switch array's enable is held low) until the buffer is released, so
+   the buffer wakes with its input at its output. The class-AB gates are clamped with the output
+   gates, a small pfet from ibp feeds nb while OUT is held so that the nmos mirror already sinks
+   from gn, and the release comes when a copy of the pmos mirror current has charged a 0.2 pF
+   capacitor, about 1 us after ibp has come down. The dip is 7.4, 25.4 and 3.4 mV at tt, ss_cold
+   and ff_hot, and OUT is within 2 mV of its level 3.3, 5.5 and 2.0 us after pd falls
+   (``signoff sim signoff/nikgam.toml powerdown --corner CORNER --samples 0`` on the tree of
+   commit c6ac430, extracted string and switch array). The row powerdown_dip holds the dip at
+   50 mV.
+
+dc sweeps in gmin stepping
+   With the release capacitor charged through two 0.42/20 pfets gated by the flag, every point
+   of the model's 481-point buffer dc sweep went through gmin stepping under the kit's HSPICE
+   mode, 368 of them through true gmin stepping, and the model bench took 272 s of CPU at tt,
+   against 56 s for the whole bench run without that mode. A single stronger pfet, a keeper, or a
+   pull-down on pd alone did not help while either device's gate came from the flag; a copy of
+   the pmos mirror current on ibp, reset by pd alone, did. The sweep still starts dynamic gmin
+   stepping at every point under that mode, as it did before power-down was added.
+
 String layout
 -------------
 
@@ -500,12 +588,21 @@ Tap-to-sel resistance
    coarser steps save less than its points suggest (see CI time).
 
 Switch array area
-   The drawn array measures 138.1 x 309.3 um, 42,730 um2, against 28,034 um2 for the string.
-   Its rows follow the string's bands, 8.64 to 43.2 um tall, while a row of gates takes
-   7.9 um, so most of the array's height between rows holds only tracks and column lines. The
-   logic below the array takes 66 um of height, and the XOR stack puts the first column 36 um
-   from the west edge. Moving the XORs under the row decoder would bring the first column to
-   12 um and, by hand estimate from the cell sizes, save about 8,000 um2; it is not done.
+   The first drawn array measured 138.1 x 309.3 um, 42,730 um2, against 28,034 um2 for the
+   string. Its rows follow the string's bands, 8.64 to 43.2 um tall, while a row of gates takes
+   7.9 um, so most of its height between rows held only tracks and column lines; the logic below
+   the array took 66 um of height, and the XOR stack put the first column 36 um from the west
+   edge. The columns now sit 8.5 um apart. The nwell spacing does not set that pitch, because
+   the gate cells' wells merge along a row; the decoder slice (a nand4 and its driver) does,
+   since a slice narrower than about 8.2 um breaks the metal1 spacing, and one slice sits under
+   each column so every select runs straight. The row decoder sits above row 3, and the XORs, the
+   clamp's driver and the column decoder above row 5, the two widest gaps that no tap track
+   crosses; the script stops with an error if a track ever crosses the logic. The selects, the
+   XOR outputs and the address lanes run on metal4 and enter at the south edge. The array
+   measures 71.1 x 241.6 um, 17,181 um2 (signoff nikgam_switch.area_um2 in the clean-clone
+   .ci/run of commit eb9aa1c), with the same rows, tap heights and devices; the column lines
+   carry 42.6 to 44.9 fF of wiring against 34.8 to 39.5 fF before, and sel 26.7 fF against
+   31.7 fF.
 
 Crossings
 ---------
@@ -655,6 +752,17 @@ CI time
    rebuilds and extracts the array and reruns switch_ron at three corners on two cores; they
    end inside the channel's rows. The model bench read 58.9, 102.6 and 72.3 s of cpu_s at tt,
    ss_cold and ff_hot, inside its 120 s budget.
+
+   The clean-clone .ci/run of commit eb9aa1c, with power-down, the column hold and the compacted
+   array, took 804 s on 8 cores and ended SIGNOFF PASS for all three configurations with every
+   planted fault caught: the channel's rows 685 s and its faults 83 s, the switch array's rows
+   90 s and its faults 136 s, the string's 8 and 13 s; the faults took 232 s against 783 s of
+   rows, 30 %. The model bench read 73.3, 91.4 and 71.4 s of cpu_s at tt, ss_cold and ff_hot; a
+   clean-clone run of c6ac430, before the buffer's dc sweep went to 10 mV steps and testmode to
+   gear, took 936 s with the model at 104.8, 130.1 and 106.0 s. The decks of the eb9aa1c run,
+   rerun at tt under the kit's HSPICE mode five at a time, took 22.7 s for powerdown (budget
+   60 s), 32.9 s for testmode on gear, 44.0 s for levels, 19.2 s for settle and 9.0 s for
+   vddl_off.
 
 Channel benches
 ---------------

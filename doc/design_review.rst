@@ -445,8 +445,8 @@ Review of the class-AB buffer
 
 The findings of the review of the class-AB and power-down plan that belong to the output stage
 (Q1 to Q4) and of the review of the drawn fold (D1 to D4) were taken with the class-AB buffer.
-Power-down (Q5) and the switch array's compaction (D5) are the next step of the plan and are not
-built yet. The runs named below are the clean-clone .ci/run of commit 94c50cb and the make
+Power-down (Q5) and the switch array's compaction (D5) were the next step of the plan and were
+not built then. The runs named below are the clean-clone .ci/run of commit 94c50cb and the make
 targets that design_notes.rst and model_results.rst name.
 
 .. list-table::
@@ -521,3 +521,49 @@ targets that design_notes.rst and model_results.rst name.
      - Both rerun on the class-AB buffer with the string and switch array extracted.
      - make -j4 crossings, make model-levels and make model-mismatch, recorded in
        design_notes.rst and model_results.rst
+
+Review of power-down and the compacted switch array
+---------------------------------------------------
+
+The finding of the review of the class-AB and power-down plan that belongs to the wake (Q5), the
+switch array's area (D5) and the lesser note on the code-change glitch were taken with
+power-down. The runs named below are the clean-clone .ci/run of commit eb9aa1c and the runs that
+design_notes.rst names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q5
+     - On wake the pmos mirror gates on ibp are pulled by one bias output, and the half-biased
+       output stage pulls OUT 0.1 to 0.2 V below t0 before the first stage runs.
+     - serious
+     - Four unit sinks on ibp until a fiftieth of the tail reaches half its current. OUT stays
+       on t0 with both output gates and the class-AB gates clamped, and the buffer input on t0,
+       until a copy of the pmos mirror current has charged 0.2 pF; a small pfet feeds the nmos
+       mirror meanwhile. Released at the flag alone, OUT fell 155 to 263 mV below t0; now the
+       dip is 7.4, 25.4 and 3.4 mV at tt, ss_cold and ff_hot.
+     - rows powerdown_wake, powerdown_dip, powerdown_current, powerdown_out and
+       vddl_off_current at every corner; planted fault pd_from_shifter_alone
+   * - D5
+     - The switch array was 42,730 um2, one and a half times the string.
+     - serious
+     - Columns at 8.5 um, set by the decoder slice under each column; the row decoder, the
+       XORs, the clamp's driver and the column decoder in the two widest gaps between gate
+       rows; long wiring on metal4 and the pins at the south edge. 71.1 x 241.6 um, 17,181 um2.
+     - signoff's nikgam_switch.area_um2; the switch array's DRC, LVS and rows; planted fault
+       row_selects_swapped; the tap-port tests of tests/test_draw_switch.py
+   * - (lesser)
+     - OUT moved 20.4 to 23.3 mV the wrong way after a single-code step at tt, and 97.8 mV at a
+       crossing of fast nfets and slow pfets.
+     - minor
+     - The cause was the column lines' charge from the old row, not the decoders. The columns
+       stay off about 0.3 us after a change of d5:d3 (cen), and the row bits fall slowly so the
+       hold starts while both rows are on and every column is off.
+     - row glitch (0.28, 0.076 and 1.13 mV at tt, ss_cold and ff_hot); 0.12 and 1.04 mV at
+       the two process crossings (design_notes.rst)
