@@ -143,8 +143,8 @@ Xrp6 settled a5b rp2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 Xup unsettled settled vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xun unsettled settled vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * The columns stay off about 0.3 us after a row change, until the column lines have given their charge
-* to the new row's taps and the string has recovered. Connected at once, they pulled sel 90 mV the
-* wrong way and OUT 23 mV. The wide nfet empties the capacitor within the few ns of the row change.
+* to the new row's taps and the string has recovered. Connected at once, they pulled sel 50 mV and
+* OUT 23 mV the wrong way. The wide nfet empties the capacitor within the few ns of the row change.
 Xhp1 ready unsettled nh1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xhp2 nh1 unsettled vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xhn ready unsettled vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -166,8 +166,7 @@ Xcn3 cn2 ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 
 Xcop cen cenb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcon cen cenb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* test gate drive
-* test gate off in power-down, where TEST floats
+* test gate drive, off in power-down
 Xgp1 gate_p test_mode vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xgp2 gate_p en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xgp3 gate_p pdna vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
