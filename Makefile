@@ -72,7 +72,7 @@ logic_netlist:
 
 # each block's shortest bench once at the crossings of the corners, outside CI (make -j4 crossings)
 CROSSINGS := ss_cold:vdd=3.6 ff_hot:vdd=3.0 ss_cold:temp=85 ff_hot:temp=-20
-CROSSING_BENCHES := taps startup vddl_off stability headroom offset settle testmode levels
+CROSSING_BENCHES := taps startup vddl_off stability headroom offset settle testmode levels powerdown
 CROSSING_AT_offset := --at vin=0.5,1.5,2.5
 
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.txt)

@@ -608,43 +608,52 @@ Crossings
 ---------
 
 Each block's shortest bench ran once at four crossings of the corner settings, outside CI, by
-``make -j4 crossings`` on commit 94c50cb, which calls ``signoff sim signoff/nikgam.toml BENCH
+``make -j4 crossings`` on commit 5617881, which calls ``signoff sim signoff/nikgam.toml BENCH
 --corner C --at X --samples 0`` for each bench and crossing and collects the lines in
-build/crossings.txt. The string and the switch array are the extracted layouts and the other
-blocks their schematics. The ss_cold crossings keep VDDL at 1.62 V, so ss_cold at VDDA 3.6 V is
-the level shifters' hardest case. The offset is nominal (no mismatch), at 0.5, 1.5 and 2.5 V,
-and the stability bench drives the buffer through 76 kohm.
+build/crossings.txt; the powerdown bench, which the target now includes, ran the same way on the
+same tree. The string and the switch array are the extracted layouts and the other blocks their
+schematics. The ss_cold crossings keep VDDL at 1.62 V, so ss_cold at VDDA 3.6 V is the level
+shifters' hardest case. The offset is nominal (no mismatch), at 0.5, 1.5 and 2.5 V, and the
+stability bench drives the buffer through 76 kohm.
 
 One case missed a row in an earlier run of the same target, before the class-AB buffer was
 committed, when xcdp and xcdn were 0.5 pF: at ss_cold and 85 C the rise reversed by 5.47 mV
-against the 5 mV of rise_reversal. Raising both to 0.65 pF mended it (1.52 mV in the table
-below). No case fails now.
+against the 5 mV of rise_reversal. Raising both to 0.65 pF mended it (1.52 mV on commit 94c50cb,
+2.90 mV on commit 5617881). No case fails now.
 
 =========================== ============== ============== ============== ==============
 Bench and figure            ss_cold,       ff_hot,        ss_cold,       ff_hot,
                             VDDA 3.6 V     VDDA 3.0 V     85 C           -20 C
 =========================== ============== ============== ============== ==============
 taps, err_max_mv            1.786          1.785          1.786          1.785
-startup, time_us            0.137          0.236          0.023          0.072
+startup, time_us            0.135          0.195          0.067          0.056
 startup, ibias_ua           5.26           12.61          7.93           8.16
-vddl_off, excess_ua         -2.1e-5        2.1e-5         2.3e-5         -2.6e-5
-vddl_off, out_t0_mv         0.031          0.129          0.062          0.046
-stability, worst pm_deg     77.9           63.1           76.2           61.0
-stability, lowest gain_db   115.2          102.6          112.1          117.2
+vddl_off, excess_ua         0.0014         0.0012         0.0012         0.0014
+vddl_off, out_t0_mv         0.0000         0.0002         0.0001         0.0000
+vddl_off, idd_ua            0.0015         0.0084         0.0025         0.0015
+stability, worst pm_deg     77.9           63.2           76.2           61.1
+stability, lowest gain_db   115.2          102.8          112.2          117.2
 headroom, margin_mv         114.6          121.9          149.0          120.6
 headroom, iq low/mid/high   14.1/15.3/16.5 21.3/22.0/21.5 17.3/18.4/19.1 13.4/14.0/14.3
-offset, largest abs mV      0.031          0.128          0.062          0.047
-settle, rise_us / fall_us   3.60 / 3.98    1.53 / 1.59    2.95 / 3.07    1.83 / 2.01
-settle, reversal rise/fall  0.12 / 0       0 / 0          1.52 / 0       0 / 0
-testmode, err_mv            0.0105         0.0009         0.0023         0.0082
-levels, err_max_mv          1.753          1.653          1.726          1.741
-levels, step_min_mv         1.498          1.499          1.498          1.499
-levels, glitch_mv (code)    27.3 (32)      12.2 (40)      26.1 (32)      9.7 (40)
+offset, largest abs mV      0.031          0.129          0.062          0.047
+settle, rise_us / fall_us   3.89 / 4.24    1.81 / 1.89    3.41 / 3.56    1.99 / 2.17
+settle, reversal rise/fall  1.39 / 0       0 / 0          2.90 / 0       0 / 0
+testmode, err_mv            0.0098         0.0008         0.0022         0.0082
+levels, err_max_mv          1.753          1.655          1.723          1.736
+levels, step_min_mv         1.498          1.498          1.499          1.498
+levels, glitch_mv (code)    0.10 (32)      0.25 (32)      0.08 (32)      0.72 (32)
+powerdown, idd_ua           0.510          0.312          0.240          0.635
+powerdown, wake_us 63 / 40  5.34 / 3.40    2.09 / 1.33    4.04 / 2.62    2.65 / 1.71
+powerdown, dip_mv 63 / 40   26.5 / 21.9    3.7 / 2.6      2.1 / 6.1      8.3 / 7.4
+powerdown, wake_mv          0.00002        0.0005         0.00003        0.0002
 =========================== ============== ============== ============== ==============
 
-The lowest margin, 61.0 degrees at ff and -20 C into 30 pF at 0.9 V, stays above the 55 degrees
+The lowest margin, 61.1 degrees at ff and -20 C into 30 pF at 0.9 V, stays above the 55 degrees
 of the specification and the 60 of phase_margin_sweep. The output pair's current (uA at 0.3, 1.2
-and 2.7 V in) is highest at ff with VDDA 3.0 V and lowest at ff and -20 C.
+and 2.7 V in) is highest at ff with VDDA 3.0 V and lowest at ff and -20 C. On commit 94c50cb,
+before the column hold, the glitch read 27.3, 12.2, 26.1 and 9.7 mV at these crossings. The
+VDDA current in power-down is highest at ff and -20 C, 0.635 uA against the 1 uA of
+powerdown_current.
 
 Crossings of the class-A buffer
 -------------------------------

@@ -149,13 +149,13 @@ noise benches:
 
 Each block's shortest bench was also run once at four crossings of the corner settings (slow
 and cold at VDDA 3.6 V, fast and hot at VDDA 3.0 V, slow at 85 C with high resistors, fast at
--20 C with low resistors) by `make -j4 crossings` on commit 94c50cb, outside CI, with both blocks
-extracted. Every row holds at every crossing, and doc/design_notes.rst records the figures; the
-largest rise reversal there is 1.52 mV at slow and 85 C, where an earlier cut of the buffer with
-smaller gate capacitors reversed by 5.47 mV. The crossings were not rerun with power-down and
-the column hold; the levels bench alone was run at the process crossings of fast nfets with slow
-pfets and the reverse on the tree of eb9aa1c, where the glitch reads 0.12 and 1.04 mV (97.8 mV at
-the first before the column hold). The model's studies of all 64 levels and all 4,032
+-20 C with low resistors) by `make -j4 crossings` on commit 5617881, outside CI, with both blocks
+extracted, the powerdown bench among them. Every row holds at every crossing, and
+doc/design_notes.rst records the figures: the largest rise reversal is 2.90 mV at slow and 85 C,
+the glitch at most 0.72 mV, the VDDA current in power-down at most 0.635 uA (fast at -20 C) and
+the wake at most 5.34 us. The levels bench was also run at the process crossings of fast nfets
+with slow pfets and the reverse on the tree of eb9aa1c, where the glitch reads 0.12 and 1.04 mV
+(97.8 mV at the first before the column hold). The model's studies of all 64 levels and all 4,032
 code-to-code transitions (`make model-levels`) and of 100,000 mismatch draws (`make
 model-mismatch`), both on commit 94c50cb, are in doc/model_results.rst.
 
