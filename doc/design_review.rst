@@ -567,3 +567,8 @@ design_notes.rst names.
        hold starts while both rows are on and every column is off.
      - row glitch (0.28, 0.076 and 1.13 mV at tt, ss_cold and ff_hot); 0.12 and 1.04 mV at
        the two process crossings (design_notes.rst)
+
+Without VDDL the channel is now powered down, so the row vddl_off_out of B3 holds with OUT tied
+to t0 by the buffer's own gate, whatever sel does. The planted fault clamp_gates_swapped no longer
+moves that row; its clamp, on while en is high, ties the selected tap to t0 and fails test_pin
+instead (1,097 to 1,114 mV in the run of eb9aa1c).
