@@ -773,6 +773,12 @@ CI time
    60 s), 32.9 s for testmode on gear, 44.0 s for levels, 19.2 s for settle and 9.0 s for
    vddl_off.
 
+   The clean-clone .ci/run of commit f518fc4 took 874 s with the same figures, but its faults
+   took 282 s against 818 s of rows, 34 %: the switch array's faults 158 s, and the channel's
+   113 s, since clamp_gates_swapped rebuilt both layouts and reran testmode, now on gear, at three
+   corners. That fault patches the switch generator and now runs in signoff/switch.toml on
+   own_tap (switch_ron, about 30 s of CPU).
+
 Channel benches
 ---------------
 

@@ -570,5 +570,6 @@ design_notes.rst names.
 
 Without VDDL the channel is now powered down, so the row vddl_off_out of B3 holds with OUT tied
 to t0 by the buffer's own gate, whatever sel does. The planted fault clamp_gates_swapped no longer
-moves that row; its clamp, on while en is high, ties the selected tap to t0 and fails test_pin
-instead (1,097 to 1,114 mV in the run of eb9aa1c).
+moves that row; its clamp, on while en is high, ties the selected tap to t0. It failed test_pin
+in the run of eb9aa1c (1,097 to 1,114 mV) and now runs in the switch array's configuration, where
+it fails own_tap (63 codes at tt in signoff sim of switch_ron on the tree of f518fc4).

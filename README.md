@@ -118,14 +118,16 @@ The class-AB output stage's figures from the same run:
 The planted faults are patches that signoff applies to a copy, and the run above caught each of
 them. In signoff/nikgam.toml: detector_sense_on_vdda (the VDDL detector's sense gate on VDDA) by
 vddl_off at 16.3 to 19.9 uA, pd_from_shifter_alone (power-down taken from the pd level shifter
-without the VDDL detector) by vddl_off_current at 47.3 to 110.6 uA, clamp_gates_swapped (the
-gates of the sel clamp swapped, so the clamp ties the selected tap to t0 while en is high) by
-test_pin at 1,097 to 1,114 mV, unequal_pmos_pair (one device of the buffer's pmos input pair at
-w=46 instead of 64) by systematic_offset at 30.9 to 55.3 mV, and scan_without_inversion (the scan
-losing its inversion of odd steps) by logic_bench with 30,604 mismatches. In
-signoff/switch.toml: xor_from_d4 (column XORs fed from d4) by own_tap with 32 wrong codes,
-open_tap1_nmos (tap 1's nfet held off) by tap_to_sel at 318 to 387 kohm, and row_selects_swapped
-(rows 2 and 3 taking each other's selects) by the switch array's LVS. In signoff/string.toml:
+without the VDDL detector) by vddl_off_current at 47.3 to 110.6 uA, unequal_pmos_pair (one device
+of the buffer's pmos input pair at w=46 instead of 64) by systematic_offset at 30.9 to 55.3 mV,
+and scan_without_inversion (the scan losing its inversion of odd steps) by logic_bench with
+30,604 mismatches. In signoff/switch.toml: xor_from_d4 (column XORs fed from d4) by own_tap with
+32 wrong codes, open_tap1_nmos (tap 1's nfet held off) by tap_to_sel at 318 to 387 kohm, and
+row_selects_swapped (rows 2 and 3 taking each other's selects) by the switch array's LVS. The run
+above also caught clamp_gates_swapped (the gates of the sel clamp swapped, so the clamp ties the
+selected tap to t0 while en is high) in signoff/nikgam.toml by test_pin at 1,097 to 1,114 mV; it
+now runs in signoff/switch.toml on own_tap, which read 63 wrong codes at tt in ``signoff sim`` of
+switch_ron on the tree of commit f518fc4, so that it no longer reruns testmode. In signoff/string.toml:
 tap_strap_entry_head (each tap strapped to the wrong head of its segment) by the string's LVS.
 The faults of the switch generator change functions that both the netlist and the layout are
 drawn from, so they reach the extracted array. Every planted fault runs on a bench of 120 s of
