@@ -209,6 +209,6 @@ Cwire_sn1 sn1 vss 5f
 Cwire_ibn ibn vss 20f
 Cwire_ibp ibp vss 20f
 Cwire_hold hold vss 10f
-Cwire_holdb awake vss 10f
+Cwire_awake awake vss 10f
 
 .ends nikgam_buffer

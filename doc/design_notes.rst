@@ -285,6 +285,13 @@ Gate area
    (1,169 um2 each) and the mirror (576 um2 each), each with its reason beside it. The MIM
    capacitors take 5,364 um2 and can sit over the devices once drawn.
 
+   Power-down added 113 um2 of gate to the buffer and 2 um2 to the bias, so the two now carry
+   7,769 and 295 um2, 8,064 um2 together, 64 um2 over the plan's 8,000 um2. The largest additions
+   are the four unit sinks (32 um2, copies of xmbn), the release capacitor's charging pfet
+   (29 um2) and the pfet that feeds nb during the wake (22 um2); shorter copies of the same W/L
+   would bring the total under 8,000 um2 but were not run. The release capacitor adds 100 um2 of
+   MIM.
+
 Interface
 ---------
 
