@@ -56,12 +56,13 @@ def measure_hold(table, rise, fall):
     """(VDDA and VHIGH currents, abs(OUT - t0) at the end, abs(OUT - level) after the wake, wake time, dip below t0)."""
     time = column(table, "time")
     out = column(table, "v(out)")
+    vlow = column(table, "v(vlow)")
     # a source's current reads negative while it delivers
     supply = -column(table, "i(vsupply)")
     level = value_at(time, out, rise)
     idd = mean_over(time, supply, fall - TAIL, fall)
     high = mean_over(time, -column(table, "i(vhigh_source)"), fall - TAIL, fall)
-    parked = abs(value_at(time, out, fall) - value_at(time, column(table, "v(vlow)"), fall))
+    parked = abs(value_at(time, out, fall) - value_at(time, vlow, fall))
     woken = abs(value_at(time, out, fall + WAKE) - level)
 
     window = (time > fall) & (time < fall + WAKE)
@@ -72,7 +73,7 @@ def measure_hold(table, rise, fall):
         # interpolate where OUT enters the band for good
         last = outside[-1]
         wake = time[last] + (time[last + 1] - time[last]) * error[last] / (error[last] - error[last + 1]) - fall
-    dip = np.max(column(table, "v(vlow)")[window] - out[window])
+    dip = np.max(vlow[window] - out[window])
     return idd, high, parked, woken, min(wake, WAKE), max(0.0, float(dip))
 
 
