@@ -217,13 +217,13 @@ blocks from their schematics.
      - ss_cold
      - transistors, extracted string and switch array
    * - rise_reversal
-     - move against the rise once under way
+     - move against the rise from a tenth of the step
      - 5 mV max
      - 0.61 mV
      - ss_cold
      - transistors, extracted string and switch array
    * - fall_reversal
-     - move against the fall once under way
+     - move against the fall from a tenth of the step
      - 5 mV max
      - 0 mV
      - every corner
@@ -516,10 +516,14 @@ Full-scale steps
 ----------------
 
 A full-scale step changes rows, so the column gates stay off for about 0.3 us before the buffer
-input moves. OUT then slews at the tail current over the miller capacitors, about 0.81 V/us up
-and 0.75 V/us down at ss_cold, with no excursion beyond the final level. Within 25 ns of the code
-edge OUT moves against the step by at most 0.14 mV, and once under way the rise reverses by at
-most 0.61 mV (ss_cold) and the fall not at all. The settle bench prints these moves as
+input moves. As they turn on, sel steps between taps 0 and 63, the VLOW and VHIGH pins; the edge
+couples through the buffer's input stage, and OUT first moves briefly in the step direction and
+back before it slews. From the code edge to the next code, this move included, OUT never goes more
+than 0.14 mV past its level at the edge against the step. OUT then slews at the tail current over
+the miller capacitors, about 0.81 V/us up and 0.75 V/us down at ss_cold, with no excursion beyond
+the final level. Once OUT has covered a tenth of the step, the rise reverses by at most 0.61 mV
+(ss_cold) and the fall not at all; these reversal figures start after the brief move, while the
+settle rows, timed from the code edge, include it. The settle bench prints these moves as
 rise_kick_mv, fall_kick_mv, rise_reversal_mv and fall_reversal_mv, and the rows rise_reversal and
 fall_reversal hold the last two at 5 mV. Before the column hold the full-scale fall moved OUT up
 by 4.6 to 8.7 mV while the pmos input pair turned on (run of commit 94c50cb). The figures come
@@ -541,19 +545,19 @@ from the run named above (transistors, extracted string and switch array).
      - 2.83 us
      - 4.44 us
      - 1.80 us
-   * - code 0 to 63, wrong-way move at the start
+   * - code 0 to 63, largest move below the level at the code edge
      - 0.079 mV
      - 0.052 mV
      - 0.11 mV
-   * - code 63 to 0, wrong-way move at the start
+   * - code 63 to 0, largest move above the level at the code edge
      - 0.14 mV
      - 0.14 mV
      - 0.13 mV
-   * - code 0 to 63, largest reversal
+   * - code 0 to 63, largest reversal from a tenth of the step
      - 0 mV
      - 0.61 mV
      - 0 mV
-   * - code 63 to 0, largest reversal
+   * - code 63 to 0, largest reversal from a tenth of the step
      - 0 mV
      - 0 mV
      - 0 mV

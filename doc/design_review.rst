@@ -567,6 +567,12 @@ design_notes.rst names.
        hold starts while both rows are on and every column is off.
      - row glitch (0.28, 0.076 and 1.13 mV at tt, ss_cold and ff_hot); 0.12 and 1.04 mV at
        the two process crossings (design_notes.rst)
+   * - (lesser)
+     - The datasheet's "once under way" was undefined; OUT first moves briefly with the step
+       and back.
+     - minor
+     - Both rows are defined from a tenth of the step, as the bench reads them.
+     - rows rise_reversal and fall_reversal; datasheet, Full-scale steps
 
 Without VDDL the channel is now powered down, so the row vddl_off_out of B3 holds with OUT tied
 to t0 by the buffer's own gate, whatever sel does. The planted fault clamp_gates_swapped no longer

@@ -59,8 +59,8 @@ planted faults took 232 s against 783 s of rows, 30 %.
 | headroom, smallest Vds - Vdsat in the buffer and bias | 100 mV min | 105.2 mV | ss_cold, 0.3 V | schematic buffer and bias | met |
 | settle_rise, code 0 to 63 | 5 us max | 4.08 us | ss_cold | extracted string and switch array, schematic blocks | met |
 | settle_fall, code 63 to 0 | 5 us max | 4.44 us | ss_cold | extracted string and switch array, schematic blocks | met |
-| rise_reversal, code 0 to 63 | 5 mV max | 0.61 mV | ss_cold | extracted string and switch array, schematic blocks | met |
-| fall_reversal, code 63 to 0 | 5 mV max | 0 mV | every corner | extracted string and switch array, schematic blocks | met |
+| rise_reversal, move against the rise from a tenth of the step, code 0 to 63 | 5 mV max | 0.61 mV | ss_cold | extracted string and switch array, schematic blocks | met |
+| fall_reversal, move against the fall from a tenth of the step, code 63 to 0 | 5 mV max | 0 mV | every corner | extracted string and switch array, schematic blocks | met |
 | glitch, wrong-way move after a single-code step | 10 mV max | 1.13 mV | ff_hot, code 32 | extracted string and switch array, schematic blocks | met |
 | test_pin, abs(TEST - unloaded tap) 100 us after the strobe | 1 mV max | 0.0070 mV | ff_hot | extracted string and switch array, schematic blocks | met |
 | scan, abs(TEST - unloaded tap) at the reads, sequencer RTL through d_cosim, codes 0, 63, 1 | 1 mV max | 0.00028 mV | ff_hot | RTL in Icarus, extracted string and switch array, schematic blocks | met |
@@ -145,8 +145,8 @@ noise benches:
 | vhigh_unpowered, current into VHIGH with VDDA at 0 | 9.99 mA | 9.73 mA | 10.39 mA |
 | vhigh_unpowered, of which back out of the VDDA pin | 9.93 mA | 9.67 mA | 10.32 mA |
 | vhigh_unpowered, VHIGH current once VDDA is up | 10.0 uA | 9.0 uA | 11.3 uA |
-| settle, wrong-way move at the start of code 0 to 63 | 0.079 mV | 0.052 mV | 0.11 mV |
-| settle, wrong-way move at the start of code 63 to 0 | 0.14 mV | 0.14 mV | 0.13 mV |
+| settle, code 0 to 63, largest move below the level at the code edge | 0.079 mV | 0.052 mV | 0.11 mV |
+| settle, code 63 to 0, largest move above the level at the code edge | 0.14 mV | 0.14 mV | 0.13 mV |
 | noise, series resistance of the two on gates at code 46 | 3.10 kohm | 6.00 kohm | 2.49 kohm |
 
 Each block's shortest bench was also run once at four crossings of the corner settings (slow
